@@ -1,0 +1,37 @@
+# TNULL reference oscillator
+
+CONFIG := signoff/tnull_osc.toml
+CORNER ?= typ
+SIGNOFF ?= signoff
+
+.PHONY: sim test own signoff pending stage aac clean
+
+# Run the whole oscillator at one corner
+sim:
+	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
+
+# Run what CI runs
+test: own signoff pending
+
+own:
+	tclsh tests/run.tcl
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Recorded block benches at every corner
+stage aac:
+	@for corner in typ slow fast; do \
+	  $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+* TNULL oscillator top
+.subckt tnull_osc vdd vss en ibias b0 b1 b2 b3 b4 b5 ip in qp qn
+
+* tanks
+xtanki ip in vdd vss tnull_tank
+xtankq qp qn vdd vss tnull_tank
+
+* core, amplitude loop and bias
+xcore ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss tnull_core
+xaac ip in qp qn vtail nbias en vdd vss tnull_aac
+xbias ibias en nbias vdd vss tnull_bias
+
+* estimated wire loads
+* tank nodes: 120 um of Metal5 from the inductor taps to the core and detector, 0.17 fF/um
+xwip ip vss cparasitic c=20f
+xwin in vss cparasitic c=20f
+xwqp qp vss cparasitic c=20f
+xwqn qn vss cparasitic c=20f
+* vtail: 300 um of Metal2 along the tail rows, 0.1 fF/um
+xwtail vtail vss cparasitic c=30f
+* nbias: 100 um of Metal2
+xwbias nbias vss cparasitic c=10f
+.ends tnull_osc

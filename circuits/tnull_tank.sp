@@ -1,0 +1,16 @@
+* TNULL tank
+.subckt tnull_tank p n vdd vss
+
+* inductor halves, centre tap at vdd
+* 5 nH differential with 7.54 ohm series loss gives Q = 10 at 2.4 GHz
+lp vdd lossp 2.5n
+rp lossp p 3.77 topmetal2
+ln vdd lossn 2.5n
+rn lossn n 3.77 topmetal2
+.model topmetal2 r tc1=3.8e-3 tnom=27
+
+* single-ended MIMs, four times the area of one differential MIM for half the mismatch
+* 1.58 pF each, the rest of the 1.78 pF node capacitance comes from devices and wires
+xcp p vss cap_cmim w=32.5u l=32.5u
+xcn n vss cap_cmim w=32.5u l=32.5u
+.ends tnull_tank
