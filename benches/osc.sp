@@ -35,6 +35,7 @@ rb3 b3d b3 1k
 rb4 b4d b4 1k
 rb5 b5d b5 1k
 
+.include circuits/tnull_osc.sp
 xosc vdd 0 en ibias b0 b1 b2 b3 b4 b5 ip in qp qn tnull_osc
 
 * next stage, a divider input on each output
@@ -73,6 +74,7 @@ reset
 save v(ip) v(in) v(qp) v(qn) i(vdd) v(xosc.xcore.xcorei.sp) v(xosc.xcore.xcorei.tail)
 tran 20p 3.02u 0 20p
 let steps1 = length(time)
+set steps_enable = $&steps1
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let supply = -i(vdd)
@@ -173,7 +175,7 @@ if phase_deg > 180
 end
 echo "phase_deg = $&phase_deg"
 
-let steps = steps1 + steps2
+let steps = $steps_enable + steps2
 echo "steps = $&steps"
 .endc
 .end
