@@ -1,8 +1,8 @@
 Amplitude loop balance read before the detector settled
 =======================================================
 
-The first amplitude loop testbench read the detector error 28 ns after enable and
-3 ns after the drive started. It printed a balance amplitude of 378 mV at the
+The first amplitude loop testbench read the detector error 25 ns after the drive
+started and 28 ns after enable. It printed a balance amplitude of 378 mV at the
 typical corner, while the settled error gave 329 mV with the same circuit.
 
 Cause
@@ -23,4 +23,4 @@ bleed raised to 4 uA, which brings both time constants near 5 ns and 1.5 ns. The
 testbench now enables the loop 24 ns before the drive starts, holds the first
 amplitude for 17.5 ns and the second for 12.5 ns, and takes the error over the
 last six periods of each. A run with each amplitude held for 30 ns agrees with it
-within 0.5 mV of error, which is about 1.5 mV of amplitude.
+within about 1 mV of error, which is about 3 mV of amplitude.
