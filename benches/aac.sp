@@ -58,7 +58,7 @@ let steps = 0
 
 * run enable from idle without drive, loop free
 save v(vtail) i(vdd)
-tran 2n 1200n
+tran 2n 2400n
 let steps = steps + length(time)
 meas tran idle_a avg i(vdd) from=50n to=95n
 let idle_ua = -idle_a*1e6

@@ -1,6 +1,6 @@
 * TNULL oscillator from enable and from the wrong mode
 
-.param code=32 ten=20n kick=0 inoise=1u
+.param code=32 ten=20n en0=0 vtail0=0 kick=0 inoise=1u
 
 * Trapezoidal steps of exactly 20 ps keep the tank free of numerical damping.
 * The loose reltol keeps every step at 20 ps, so the known phase error of the
@@ -18,7 +18,7 @@ rbench ibias 0 10meg
 cbench ibias 0 200f
 
 * enable with a 100 ps edge through a driver's resistance
-ven enable 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+ven enable 0 pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+100p} {vdd})
 ren enable en 200
 
 * code bits from the trim register
@@ -48,7 +48,9 @@ cqn qn 0 10f
 ini ip in dc 0 trrandom(2 200p 0 {inoise})
 inq qp qn dc 0 trrandom(2 200p 0 {inoise})
 
-* wrong-mode drive, Q lagging I, released after 15 ns
+* wrong-mode start, vtail at its regulated value and a drive with Q lagging I,
+* released after 15 ns
+.ic v(xosc.vtail)={vtail0}
 bki ip in i = {kick}*(time < 15n ? cos(2*pi*2.4e9*time) : 0)
 bkq qp qn i = {kick}*(time < 15n ? cos(2*pi*2.4e9*time - pi/2) : 0)
 
@@ -71,7 +73,7 @@ alterparam inoise = $&sigma
 
 * run from enable
 reset
-save v(ip) v(in) v(qp) v(qn) i(vdd) v(xosc.xcore.xcorei.sp) v(xosc.xcore.xcorei.tail)
+save v(ip) v(in) v(qp) v(qn) i(vdd) v(xosc.vtail) v(xosc.xcore.xcorei.sp) v(xosc.xcore.xcorei.tail)
 tran 20p 3.02u 0 20p
 let steps1 = length(time)
 set steps_enable = $&steps1
@@ -154,9 +156,13 @@ meas tran vdsmin min tailvds from=2.92u to=3.02u
 let tail_vds_min_mv = 1e3*vdsmin
 echo "tail_vds_min_mv = $&tail_vds_min_mv"
 
+* regulated tail voltage for the wrong-mode start
+meas tran vtail_end avg v(xosc.vtail) from=2.92u to=3.02u
+
 * run from a forced wrong mode
-alterparam kick = 1m
-alterparam ten = 1n
+alterparam kick = 0.3m
+alterparam en0 = 1
+alterparam vtail0 = $&vtail_end
 reset
 save v(ip) v(in) v(qp) v(qn)
 tran 20p 0.5u 0 20p

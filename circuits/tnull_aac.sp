@@ -53,15 +53,15 @@ xpbiasn pbias nbias vss vss sg13_lv_nmos w=1u l=2u
 xpbiasp pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 * 0.5/0.13 um pulls the PMOS gates to vdd while en is low
 xpbiasoff pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* 0.7 of a PMOS unit, 0.7 uA, which slews the tail gates at 0.25 to 0.4 V/us across the start-up window
-xtail source pbias vdd vdd sg13_lv_pmos w=1.4u l=2u
+* 0.35 of a PMOS unit, 0.35 uA, which slews the tail gates at 0.12 to 0.2 V/us across the start-up window
+xtail source pbias vdd vdd sg13_lv_pmos w=0.7u l=2u
 
 * OTA pair and mirror
-* 2/2 um at 0.35 uA, about 8 uS, which puts the loop crossover near 1 MHz
+* 2/2 um at 0.18 uA, about 4 uS, which puts the loop crossover near 0.5 MHz
 * hold drives the output side, so a larger amplitude lowers vtail
 xpairrep mirror rep source source sg13_lv_pmos w=2u l=2u
 xpairhold vtail hold source source sg13_lv_pmos w=2u l=2u
-* 0.3/8 um at 0.35 uA, 0.43 V, close to vtail, so both halves see the same drain voltage
+* 0.3/8 um at 0.18 uA, about 0.41 V, close to vtail, so both halves see the same drain voltage
 xmirrorin mirror mirror vss vss sg13_lv_nmos w=0.3u l=8u
 xmirrorout vtail mirror vss vss sg13_lv_nmos w=0.3u l=8u
 

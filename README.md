@@ -1,0 +1,84 @@
+# TNULL reference oscillator
+
+TNULL is a crystal-less 2.4 GHz frequency reference macro for the transceiver of
+a short-range radio on IHP SG13G2. Two identical LC tanks run in quadrature. Each
+tank is driven by its own degenerated NMOS cross-coupled pair and receives a
+current from the other tank through a binary-weighted coupling array. The 6-bit
+code sets the ratio m of coupling to core current from 0 to 0.4, which moves
+each tank's phase to the point where its impedance-phase curves for different
+temperatures cross. At that code the frequency no longer depends on the
+inductor's series loss, which is the tank's main thermal element, so one trim at
+room temperature holds the frequency over 0 to 70 C.
+
+```
+        vdd ──┬──────────────────────────┬──
+        ┌─────┴─────┐              ┌─────┴─────┐
+        │ tank I    │              │ tank Q    │   tnull_tank: L with r(T), cap_cmim
+        └─────┬─────┘              └─────┬─────┘
+   ip, in ────┼─────────┬──────┬─────────┼──── qp, qn
+        ┌─────┴─────────┴──────┴─────────┴─────┐
+        │ tnull_core: I and Q pairs,           │◄── b5..b0, en
+        │ coupling Q into I and I into Q (inv.)│
+        └──────────────────┬───────────────────┘
+                           │ vtail
+        ┌──────────────────┴──────────┐   ┌────────────┐
+        │ tnull_aac: peak detector,   │◄──│ tnull_bias │◄── ibias, en
+        │ replica and 5T OTA          │   └────────────┘
+        └─────────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off command. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is in signoff/pending. |
+| ngspice 45 | Every simulation, with the kit's OSDI models. |
+| IHP SG13G2 under `PDK_ROOT` | Device models (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim). |
+| tclsh 8.6 with tcllib | The command benches, the first-cut model and the project's own tests. |
+| GNU make | The entry points below. |
+
+`.ci/run` installs tclsh, tcllib and make from Debian's packages where they are
+missing. ngspice, the kit and signoff must already be installed.
+
+## Getting started
+
+| Command | What it does |
+|---|---|
+| `make sim` | Runs the whole oscillator from enable at the typical corner and prints its figures (`CORNER=slow` or `fast` for the others). |
+| `make test` | Runs what CI runs: the project's own tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
+| `make stage`, `make aac` | Run the block benches of one core stage and of the amplitude loop at every corner. |
+
+## Benches
+
+Every bench runs through `signoff` at the typical, slow and fast corners of the
+locked limits (tt at 1.2 V and 27 C, ss at 1.14 V and 0 C, ff at 1.26 V and 70 C,
+with the kit's resistor and MIM corners) and prints its number of time steps.
+
+| Bench | Kind | What it runs | Figures |
+|---|---|---|---|
+| osc | deck | The whole oscillator at code 32 for 3 us from enable, with seeded tank noise, then 0.5 us from a forced wrong-mode state | freq_ghz, phase_deg (both runs), amp_i_mv, amp_q_mv, startup_ns, overshoot_pct, idd_ma, idle_ua, settle_pct, tail_vds_min_mv |
+| trim | Tcl | Block runs of the tank, core and amplitude loop, the first-cut model, the production search on it, the model's sweep, and the whole oscillator at the searched code at 0, 27 and 70 C | drift_max_ppm, drift_min_ppm, model_error_ppm, model_drift_max_ppm, model_drift_min_ppm |
+| push | Tcl | The same search at 27 C, then the whole oscillator at 1.14 and 1.26 V | push_ppm |
+| quad | Tcl | For each of 20 mismatch samples, the block runs and the search on that sample, then a short run of the whole oscillator | error_deg |
+| stage | deck | One core stage driven at 0.4 V differential peak, at the tail current that balances the tank's loss | kappa, hd3_db, tail_ma |
+| aac | deck | The amplitude loop alone, loaded by the core and tanks, with stepped drive amplitudes | amp_balance_mv, vtail_balance_v, idle_ua, slew_v_per_us |
+
+The oscillator bench uses trapezoidal steps of exactly 20 ps, because the Gear
+method damps the tank. The trapezoidal rule lowers the simulated frequency by a
+known amount, which the bench removes before it prints freq_ghz.
+
+## Project layout
+
+| Folder | Content |
+|---|---|
+| circuits/ | One subcircuit a file, with the reason for each size beside the device. tnull_osc.sp is the top that the benches include. |
+| benches/ | ngspice decks and the Tcl command benches, with their shared code in benches/lib/. |
+| signoff/ | The sign-off configuration, the copy of the locked limits, and the pending list. |
+| tests/ | The project's own tests of its measurement and model code, with inputs in tests/cases/. |
+| doc/ | The design review table and a note for each design failure met. |
