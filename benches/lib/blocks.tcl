@@ -1,0 +1,864 @@
+# Block runs of the tank, core and amplitude loop
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] model.tcl]
+
+namespace eval blocks {
+    variable root [pwd]
+    variable settings {}
+    variable parallel 3
+    variable step 5e-12
+    variable steps 0
+    variable runs 0
+    variable cells {tnull_tank tnull_core tnull_aac tnull_bias}
+    variable bench block
+    variable tolerance_loss 5e-4
+    variable tolerance_first 5e-3
+    variable tolerance_amplitude 5e-3
+    variable iterations 8
+    variable core_settle_cycles 2
+    variable core_cycles 3
+    # The hold node and the OTA creep to their levels with a time constant of
+    # about 6 ns, so the loop's runs settle for 30 ns before they are read.
+    variable aac_settle 30e-9
+    variable aac_cycles 6
+    variable ibias 10e-6
+    variable fixed_amplitude 0.4
+    variable loop_ready 1
+}
+
+proc blocks::say {message} {
+    variable bench
+    puts "$bench: $message"
+    flush stdout
+}
+
+# Read the bench environment
+proc blocks::setup {bench_name} {
+    variable settings
+    variable bench $bench_name
+    set missing {}
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing]} {
+        error "missing environment: [join $missing {, }]"
+    }
+    foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    set seed ""
+    if {[info exists ::env(SIGNOFF_SEED)]} {
+        set seed $::env(SIGNOFF_SEED)
+    }
+    set settings [dict create \
+        dir [file normalize $::env(SIGNOFF_DIR)] \
+        header [file normalize $::env(SIGNOFF_HEADER)] \
+        netlist [file normalize $::env(SIGNOFF_NETLIST)] \
+        corner $::env(SIGNOFF_CORNER) \
+        vdd $::env(SIGNOFF_VDD) \
+        temp $::env(SIGNOFF_TEMP) \
+        seed $seed]
+    file mkdir [file join [dict get $settings dir] blocks]
+    return $settings
+}
+
+proc blocks::setting {name} {
+    variable settings
+    return [dict get $settings $name]
+}
+
+proc blocks::path {name} {
+    return [file join [setting dir] blocks $name]
+}
+
+# Count the devices of each cell
+# The amplitude loop takes part in the block runs only when it and the bias
+# hold devices.
+proc blocks::netlist_cells {} {
+    variable cells
+    variable loop_ready
+    set handle [open [setting netlist] r]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach cell $cells {
+        dict set result $cell 0
+    }
+    set inside ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [lindex $words 1]
+        } elseif {$first eq ".ends"} {
+            set inside ""
+        } elseif {$inside in $cells && [regexp {^[a-z]} $first]} {
+            dict incr result $inside
+        }
+    }
+    set loop_ready [expr {[dict get $result tnull_aac] > 0 && [dict get $result tnull_bias] > 0}]
+    return $result
+}
+
+# Wire loads of the top level
+# Every element of tnull_osc that is not one of the cells is an estimated
+# load between them, so it is copied into the driven block runs.
+proc blocks::top_loads {{path ""}} {
+    variable root
+    variable cells
+    if {$path eq ""} {
+        set path [file join $root circuits tnull_osc.sp]
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    # join continuation lines
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set inside 0
+    set result {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "tnull_osc"}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+        }
+        if {!$inside || $first eq "" || [string index $first 0] in {* .}} continue
+        set model ""
+        foreach word $words {
+            if {[string first = $word] < 0} {
+                set model $word
+            }
+        }
+        if {$model in $cells} continue
+        lappend result $line
+    }
+    return $result
+}
+
+# Deck head shared by every run
+proc blocks::prefix {title supply} {
+    return [list "* $title" \
+        ".include [setting header]" \
+        ".include [setting netlist]" \
+        ".param supply=$supply"]
+}
+
+proc blocks::write_deck {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    puts $handle ".end"
+    close $handle
+    return $path
+}
+
+# Run decks, a few at a time
+# Each deck must end with the completion echo, and any error line voids it.
+# The logs are written as the runs go, so that a long point can be watched.
+proc blocks::run {decks} {
+    set failures {}
+    dict for {deck problem} [run_each $decks] {
+        if {$problem ne ""} {
+            lappend failures "[file tail $deck]: $problem"
+        }
+    }
+    if {[llength $failures]} {
+        error "simulation failed: [join $failures {; }]"
+    }
+}
+
+# Run decks and return each one's problem, empty where it ran clean
+proc blocks::run_each {decks} {
+    variable parallel
+    variable pending
+    variable running
+    variable outputs
+    variable statuses
+    variable logs
+    set pending $decks
+    set running 0
+    array unset outputs
+    array unset statuses
+    while {[llength $pending] || $running > 0} {
+        while {[llength $pending] && $running < $parallel} {
+            set deck [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set outputs($deck) ""
+            set logs($deck) [open [file rootname $deck].log w]
+            # ngspice resolves wrdata paths from its working folder
+            set pipe [open "|ngspice -b [list [file tail $deck]] < /dev/null 2>@1" r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list blocks::collect $pipe $deck]
+            incr running
+        }
+        vwait blocks::running
+    }
+    set result {}
+    foreach deck $decks {
+        dict set result $deck [check_output $outputs($deck) $statuses($deck)]
+        count_steps $outputs($deck)
+    }
+    return $result
+}
+
+proc blocks::collect {pipe deck} {
+    variable outputs
+    variable statuses
+    variable running
+    variable logs
+    set chunk [read $pipe]
+    append outputs($deck) $chunk
+    puts -nonewline $logs($deck) $chunk
+    flush $logs($deck)
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        set status 0
+        if {[catch {close $pipe} message options]} {
+            set status [lindex [dict get $options -errorcode] end]
+            if {![string is integer -strict $status]} {
+                set status 1
+            }
+        }
+        close $logs($deck)
+        set statuses($deck) $status
+        incr running -1
+    }
+}
+
+# Reason a run failed, or nothing
+proc blocks::check_output {output status} {
+    if {$status != 0} {
+        return "ngspice exit status $status"
+    }
+    # A singular matrix that gmin stepping gets past is only a warning.
+    foreach pattern {
+        {(?n)^\s*(Error|ERROR|Fatal|FATAL)\M.*$}
+        {(?n)^.*error:.*$}
+        {(?n)^.*(simulation\(s\) aborted|interrupted due to error|[Tt]imestep too small).*$}
+        {(?n)^.*(no such command|no such vector|is not a valid .* line, ignored).*$}
+        {(?n)^(Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit).*$}
+        {(?n)^.*[Uu]nknown model type.*$}
+    } {
+        if {[regexp -- $pattern $output line]} {
+            return [string trim $line]
+        }
+    }
+    if {[string first "run_complete" $output] < 0} {
+        return "the run did not complete"
+    }
+    return ""
+}
+
+proc blocks::count_steps {output} {
+    variable steps
+    variable runs
+    foreach {- count} [regexp -all -inline {steps_run = (\d+)} $output] {
+        incr steps $count
+        incr runs
+    }
+}
+
+# Working folder for ngspice
+proc blocks::in_folder {script} {
+    set here [pwd]
+    cd [file join [setting dir] blocks]
+    set code [catch {uplevel 1 $script} result options]
+    cd $here
+    return -options $options $result
+}
+
+# Tank alone
+# Each node is driven on its own, so the source at the centre tap carries the
+# inductor half and the source at vss carries the MIM.
+proc blocks::tank {temperatures {supply ""}} {
+    if {$supply eq ""} {
+        set supply [setting vdd]
+    }
+    set frequency 2.4e9
+    set lines [prefix "tank block run" $supply]
+    lappend lines \
+        "vcentre centre 0 {supply}" \
+        "vground ground 0 0" \
+        "vp p 0 dc {supply} ac 1" \
+        "vn n 0 {supply}" \
+        "xtank p n centre ground tnull_tank" \
+        ".control" \
+        "set num_threads=1"
+    foreach t $temperatures {
+        lappend lines "option temp=$t" \
+            "ac lin 1 $frequency $frequency" \
+            "wrdata tank_$t.txt i(vcentre) i(vground)"
+    }
+    lappend lines "echo run_complete" ".endc"
+    set deck [write_deck [path tank.sp] $lines]
+    in_folder {run [list $deck]}
+
+    set omega [expr {2 * $model::pi * $frequency}]
+    set result {}
+    foreach t $temperatures {
+        lassign [measure::read_table [path tank_$t.txt] 6 1] - ind_re ind_im - cap_re cap_im
+        set z_ind [model::inverse [list [lindex $ind_re 0] [lindex $ind_im 0]]]
+        set z_cap [model::inverse [list [lindex $cap_re 0] [lindex $cap_im 0]]]
+        dict set result $t [dict create \
+            r_half [lindex $z_ind 0] \
+            l_half [expr {[lindex $z_ind 1] / $omega}] \
+            r_cap [lindex $z_cap 0] \
+            c_node [expr {-1.0 / ($omega * [lindex $z_cap 1])}]]
+    }
+    return $result
+}
+
+# Driven block run deck
+# The four tank nodes follow sources in quadrature (Q leads I by 90 degrees)
+# around the supply, and vtail is held by a source. The core deck carries the
+# core, the amplitude loop and the top's wire loads, so the admittance seen by
+# the tank includes all of them.
+proc blocks::drive_deck {name kind run} {
+    variable step
+    variable ibias
+    variable loop_ready
+    variable core_settle_cycles
+    variable core_cycles
+    variable aac_settle
+    variable aac_cycles
+    set supply [dict get $run supply]
+    set frequency [dict get $run frequency]
+    set amplitude [dict get $run amplitude]
+    set lines [prefix "$kind block run" $supply]
+    lappend lines \
+        "vvdd vdd 0 {supply}" \
+        "vvss vss 0 0" \
+        "ven en 0 {supply}" \
+        "vip ip 0 sin({supply} [expr {$amplitude / 2.0}] $frequency 0 0 0)" \
+        "vin in 0 sin({supply} [expr {-$amplitude / 2.0}] $frequency 0 0 0)" \
+        "vqp qp 0 sin({supply} [expr {$amplitude / 2.0}] $frequency 0 0 90)" \
+        "vqn qn 0 sin({supply} [expr {-$amplitude / 2.0}] $frequency 0 0 90)" \
+        "vtl vtail 0 [dict get $run vtail]"
+    if {$loop_ready} {
+        lappend lines \
+            "iib vdd ibias $ibias" \
+            "xaac ip in qp qn vtail nbias en vdd vss tnull_aac" \
+            "xbias ibias en nbias vdd vss tnull_bias"
+    }
+    if {$kind eq "core"} {
+        set code [dict get $run code]
+        for {set bit 0} {$bit < 6} {incr bit} {
+            set level [expr {($code >> $bit) & 1 ? "{supply}" : 0}]
+            lappend lines "vb$bit b$bit 0 $level"
+        }
+        lappend lines "xcore ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss tnull_core"
+        lappend lines {*}[top_loads]
+        set stop [expr {($core_settle_cycles + $core_cycles) / $frequency}]
+        set saves "v(ip) v(in) v(qp) v(qn) i(vip) i(vin) i(vqp) i(vqn)"
+    } else {
+        set stop [expr {$aac_settle + $aac_cycles / $frequency}]
+        set saves "i(vtl) v(xaac.hold)"
+    }
+    lappend lines ".control" \
+        "set num_threads=1" \
+        "option temp=[dict get $run temperature]" \
+        "save $saves" \
+        "tran $step $stop 0 $step" \
+        "let steps = length(time)" \
+        "echo steps_run = \$&steps" \
+        "wrdata $name.txt $saves" \
+        "echo run_complete" \
+        ".endc"
+    return [write_deck [path $name.sp] $lines]
+}
+
+# Large-signal admittance and harmonic currents of the core
+# Currents are taken into the core, so a core that feeds the tank has a
+# negative conductance. Odd harmonics are read differential, even ones
+# common mode.
+proc blocks::core_result {record frequency} {
+    variable core_settle_cycles
+    set columns [measure::read_table $record 16]
+    lassign $columns t vip - vin - vqp - vqn - iip - iin - iqp - iqn
+    set start [expr {$core_settle_cycles / $frequency}]
+    set result {}
+    set sum_g 0.0
+    set sum_b 0.0
+    set sum_amplitude 0.0
+    foreach n {2 3} {
+        dict set result d$n 0.0
+        dict set result c$n 0.0
+    }
+    foreach side {i q} vp [list $vip $vqp] vn [list $vin $vqn] ip [list $iip $iqp] in [list $iin $iqn] {
+        set v_diff {}
+        set i_diff {}
+        set i_common {}
+        foreach a $vp b $vn c $ip d $in {
+            lappend v_diff [expr {$a - $b}]
+            lappend i_diff [expr {($d - $c) / 2.0}]
+            lappend i_common [expr {-($c + $d) / 2.0}]
+        }
+        set v1 [measure::fourier $t $v_diff $frequency 1 $start]
+        set sum_amplitude [expr {$sum_amplitude + hypot([lindex $v1 0], [lindex $v1 1]) / 2.0}]
+        set i1 [measure::fourier $t $i_diff $frequency 1 $start]
+        set y [model::inverse $v1]
+        set y [list [expr {[lindex $i1 0] * [lindex $y 0] - [lindex $i1 1] * [lindex $y 1]}] \
+                    [expr {[lindex $i1 0] * [lindex $y 1] + [lindex $i1 1] * [lindex $y 0]}]]
+        dict set result y_$side $y
+        set sum_g [expr {$sum_g + [lindex $y 0] / 2.0}]
+        set sum_b [expr {$sum_b + [lindex $y 1] / 2.0}]
+        set v1_squared [expr {[lindex $v1 0] ** 2 + [lindex $v1 1] ** 2}]
+        foreach n {2 3} {
+            set id [measure::fourier $t $i_diff $frequency $n $start]
+            set ic [measure::fourier $t $i_common $frequency $n $start]
+            dict set result d$n [expr {[dict get $result d$n] + ([lindex $id 0] ** 2 + [lindex $id 1] ** 2) / $v1_squared / 2.0}]
+            dict set result c$n [expr {[dict get $result c$n] + ([lindex $ic 0] ** 2 + [lindex $ic 1] ** 2) / $v1_squared / 2.0}]
+        }
+        set phase_$side [expr {atan2([lindex $v1 1], [lindex $v1 0])}]
+    }
+    dict set result g $sum_g
+    dict set result b $sum_b
+    dict set result amplitude $sum_amplitude
+    dict set result drive_phase [expr {fmod(($phase_q - $phase_i) * 180.0 / $model::pi + 540.0, 360.0) - 180.0}]
+    dict set result supply_current [expr {-[measure::mean $t [lmap a $iip b $iin c $iqp d $iqn {expr {$a + $b + $c + $d}}] $frequency $start]}]
+    return $result
+}
+
+# Output current of the amplitude loop and its hold node
+proc blocks::aac_result {record frequency} {
+    variable aac_settle
+    set columns [measure::read_table $record 4]
+    lassign $columns t current - hold
+    return [dict create \
+        current [measure::mean $t $current $frequency $aac_settle] \
+        hold [measure::mean $t $hold $frequency $aac_settle]]
+}
+
+# Secant search, one unknown a task, all tasks in step
+# Each round runs one deck per open task in parallel. The search keeps the
+# last two points, and falls back to false position once the root is
+# bracketed, which stays safe on the bends of a compressing stage.
+proc blocks::solve {label tasks starts evaluate tolerance} {
+    variable iterations
+    set points {}
+    set open {}
+    foreach key $tasks {
+        dict set points $key {}
+        lappend open $key
+    }
+
+    # evaluate the second starting point only where the first one missed
+    foreach index {0 1} {
+        set batch {}
+        foreach key $open {
+            set history [dict get $points $key]
+            if {[llength $history] && abs([lindex $history 0 1]) <= $tolerance} continue
+            lappend batch $key [lindex [dict get $starts $key] $index]
+        }
+        if {![llength $batch]} continue
+        foreach {key x y result} [evaluate_batch $label $batch $evaluate] {
+            dict lappend points $key [list $x $y $result]
+        }
+    }
+
+    set solved {}
+    for {set round 0} {$round <= $iterations} {incr round} {
+        set next {}
+        foreach key $open {
+            set history [dict get $points $key]
+            set best [lindex $history 0]
+            foreach point $history {
+                if {abs([lindex $point 1]) < abs([lindex $best 1])} {
+                    set best $point
+                }
+            }
+            if {abs([lindex $best 1]) <= $tolerance} {
+                dict set solved $key [list {*}$best [local_slope $history $best]]
+                continue
+            }
+            lappend next $key [next_point $history]
+        }
+        set open [lmap {key x} $next {set key}]
+        if {![llength $open]} {
+            break
+        }
+        if {$round == $iterations} {
+            error "$label: no solution within $iterations rounds for [join $open {, }]"
+        }
+        foreach {key x y result} [evaluate_batch $label $next $evaluate] {
+            dict lappend points $key [list $x $y $result]
+        }
+    }
+    return $solved
+}
+
+# Slope of the residual at the solution, from its nearest neighbour
+proc blocks::local_slope {history best} {
+    if {[llength $history] < 2} {
+        return ""
+    }
+    set nearest ""
+    foreach point $history {
+        if {[lindex $point 0] == [lindex $best 0]} continue
+        if {$nearest eq "" || abs([lindex $point 0] - [lindex $best 0]) < abs([lindex $nearest 0] - [lindex $best 0])} {
+            set nearest $point
+        }
+    }
+    return [expr {([lindex $best 1] - [lindex $nearest 1]) / ([lindex $best 0] - [lindex $nearest 0])}]
+}
+
+# Next trial from the points so far
+# A secant through the last two points is taken when it stays inside the
+# tightest bracket, and false position on that bracket otherwise.
+proc blocks::next_point {history} {
+    lassign [lindex $history end-1] x0 y0
+    lassign [lindex $history end] x1 y1
+    if {$y1 == $y0} {
+        error "flat response at [format %.4g $x1]"
+    }
+    set x [expr {$x1 - $y1 * ($x1 - $x0) / ($y1 - $y0)}]
+
+    # find the tightest bracket
+    set sorted [lsort -real -index 0 $history]
+    set below ""
+    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+        if {[lindex $a 1] * [lindex $b 1] < 0} {
+            set below $a
+            set above $b
+        }
+    }
+    if {$below ne ""} {
+        lassign $below low y_low
+        lassign $above high y_high
+        set span [expr {$high - $low}]
+        if {$x <= $low || $x >= $high} {
+            set x [expr {$low - $y_low * $span / ($y_high - $y_low)}]
+        }
+        return [expr {max($low + 0.02 * $span, min($high - 0.02 * $span, $x))}]
+    }
+
+    # limit an extrapolation to four times the last step
+    set limit [expr {4.0 * abs($x1 - $x0)}]
+    if {abs($x - $x1) > $limit} {
+        set x [expr {$x1 + ($x > $x1 ? $limit : -$limit)}]
+    }
+    return $x
+}
+
+proc blocks::evaluate_batch {label batch evaluate} {
+    set decks {}
+    set readers {}
+    foreach {key x} $batch {
+        lassign [{*}$evaluate deck $key $x] deck reader
+        lappend decks $deck
+        lappend readers $key $x $reader
+    }
+    in_folder {run $decks}
+    set result {}
+    foreach {key x reader} $readers {
+        set data [{*}$reader]
+        lappend result $key $x [{*}$evaluate residual $key $data] $data
+    }
+    return $result
+}
+
+# Regulated amplitude of the loop
+# With vtail held, the loop's output current is zero at the amplitude that it
+# regulates to. The current is close to a plane in amplitude and vtail, so
+# three runs at each temperature give the regulated amplitude at any vtail.
+proc blocks::amplitude_planes {temperatures frequency supply} {
+    variable loop_ready
+    variable fixed_amplitude
+    if {!$loop_ready} {
+        set result {}
+        foreach t $temperatures {
+            dict set result $t [dict create amplitude $fixed_amplitude vtail 0.0 current 0.0 \
+                per_amplitude -1.0 per_vtail 0.0]
+        }
+        return $result
+    }
+    set amplitude 0.4
+    set low [expr {0.4 * $supply}]
+    set high [expr {0.5 * $supply}]
+    set corners [list [list $amplitude $low] [list [expr {1.05 * $amplitude}] $low] [list $amplitude $high]]
+    set decks {}
+    foreach t $temperatures {
+        set index 0
+        foreach point $corners {
+            lassign $point a v
+            set name [format "aac_t%s_plane%d" $t [incr index]]
+            lappend decks [drive_deck $name aac [dict create supply $supply temperature $t \
+                frequency $frequency amplitude $a vtail $v]]
+        }
+    }
+    in_folder {run $decks}
+    set result {}
+    foreach t $temperatures {
+        set currents {}
+        foreach index {1 2 3} {
+            lappend currents [dict get [aac_result [path [format "aac_t%s_plane%d.txt" $t $index]] $frequency] current]
+        }
+        lassign $currents i1 i2 i3
+        set per_amplitude [expr {($i2 - $i1) / (0.05 * $amplitude)}]
+        set per_vtail [expr {($i3 - $i1) / ($high - $low)}]
+        if {$per_amplitude == 0} {
+            error "amplitude loop at $t C: output current does not follow the amplitude"
+        }
+        dict set result $t [dict create amplitude $amplitude vtail $low current $i1 \
+            per_amplitude $per_amplitude per_vtail $per_vtail]
+    }
+    return $result
+}
+
+# Amplitude at which the loop's output current is zero, at a given vtail
+proc blocks::regulated {plane vtail} {
+    set offset [expr {[dict get $plane current] + [dict get $plane per_vtail] * ($vtail - [dict get $plane vtail])}]
+    return [expr {[dict get $plane amplitude] - $offset / [dict get $plane per_amplitude]}]
+}
+
+# Check planes at given vtails and move each onto its checked point
+# The points are pairs of temperature and vtail, and the runs are named by
+# the label.
+proc blocks::check_planes {planes points frequency supply label} {
+    set decks {}
+    foreach {t vtail} $points {
+        set amplitude [regulated [dict get $planes $t] $vtail]
+        lappend decks [drive_deck "aac_t${t}_$label" aac [dict create supply $supply temperature $t \
+            frequency $frequency amplitude $amplitude vtail $vtail]]
+    }
+    in_folder {run $decks}
+    foreach {t vtail} $points {
+        set plane [dict get $planes $t]
+        set check [aac_result [path "aac_t${t}_$label.txt"] $frequency]
+        dict set plane amplitude [regulated $plane $vtail]
+        dict set plane vtail $vtail
+        dict set plane current [dict get $check current]
+        dict set plane hold [dict get $check hold]
+        dict set planes $t $plane
+    }
+    return $planes
+}
+
+# Tail voltage that balances the tank's loss
+# Tasks are keyed by code and temperature. The core is driven at the amplitude
+# that the loop regulates to at the trial vtail. The residual is the core's
+# in-phase conductance plus the tank's, relative to the tank's, unless a run
+# brings its own loss.
+proc blocks::balance_task {runs params action key value} {
+    variable round_names
+    set run [dict get $runs $key]
+    switch -- $action {
+        deck {
+            lassign $key code temperature
+            set name [format "core_c%d_t%s_%s" $code $temperature [incr round_names(core_$code,$temperature)]]
+            dict set run vtail $value
+            if {[dict exists $run plane]} {
+                set plane [dict get $run plane]
+            } else {
+                set plane [dict get $params plane $temperature]
+            }
+            dict set run amplitude [regulated $plane $value]
+            set deck [drive_deck $name core $run]
+            return [list $deck [list blocks::core_result [path $name.txt] [dict get $run frequency]]]
+        }
+        residual {
+            if {[dict exists $run loss]} {
+                set loss [dict get $run loss]
+            } else {
+                set omega [expr {2 * $model::pi * [dict get $run frequency]}]
+                set loss [model::loss $params [lindex $key 1] $omega]
+            }
+            return [expr {([dict get $value g] + $loss) / $loss}]
+        }
+    }
+}
+
+proc blocks::balances {runs params {tolerance ""}} {
+    variable tolerance_loss
+    if {$tolerance eq ""} {
+        set tolerance $tolerance_loss
+    }
+    set starts {}
+    foreach key [dict keys $runs] {
+        dict set starts $key [dict get $runs $key vtail_starts]
+    }
+    return [solve "core balance" [dict keys $runs] $starts [list blocks::balance_task $runs $params] $tolerance]
+}
+
+# Model entries from the balanced core runs of one temperature
+# Each entry keeps the raw admittance and adds the core's capacitance at code 0
+# and the coupling current's share of the susceptance.
+proc blocks::core_entries {balanced drives} {
+    set codes [lsort -integer [dict keys $balanced]]
+    set lowest [lindex $codes 0]
+    set b_lowest [dict get [lindex [dict get $balanced $lowest] 2] b]
+    set c_devices [expr {$b_lowest / (2 * $model::pi * [dict get $drives $lowest])}]
+    set result {}
+    foreach code $codes {
+        lassign [dict get $balanced $code] vtail - core slope
+        set omega [expr {2 * $model::pi * [dict get $drives $code]}]
+        dict set result $code [dict merge $core [dict create vtail $vtail loss_per_vtail $slope \
+            drive [dict get $drives $code] \
+            capacitance $c_devices coupling [expr {[dict get $core b] - $omega * $c_devices}]]]
+    }
+    return $result
+}
+
+# Keep the model's parameters beside the runs, for the record
+proc blocks::write_params {params} {
+    set handle [open [file join [setting dir] model_params.tcl] w]
+    puts $handle "# Model parameters of corner [setting corner], from its block runs"
+    puts $handle [list set params $params]
+    close $handle
+}
+
+# Every block run the model needs
+# A first pass at 27 C finds each code's frequency on the model, to a coarse
+# balance. The second pass drives each code at that frequency at every
+# temperature, so the core's susceptance is read where the tank will run.
+# The options can loosen the balance (loss) and the amplitude check
+# (amplitude), both relative, and move the distance in vtail beyond which a
+# code gets its own check of the loop (far).
+proc blocks::characterize {temperatures codes {supply ""} {options {}}} {
+    variable tolerance_amplitude
+    variable tolerance_first
+    variable tolerance_loss
+    variable loop_ready
+    if {$supply eq ""} {
+        set supply [setting vdd]
+    }
+    set options [dict merge [dict create loss $tolerance_loss amplitude $tolerance_amplitude far 0.015] $options]
+    set params [dict create supply $supply]
+    set room 27
+    set all_temperatures [lsort -real -unique [concat $temperatures $room]]
+
+    # tank alone
+    dict set params tank [tank $all_temperatures $supply]
+    set tank_room [model::tank_at $params $room]
+    set f_tank [expr {1.0 / (2 * $model::pi * sqrt(2.0 * [dict get $tank_room l_half] * [dict get $tank_room c_node] / 2.0))}]
+    say "tank at $room C: L [format %.4g [expr {2 * [dict get $tank_room l_half]}]] H,\
+        r [format %.4g [expr {2 * [dict get $tank_room r_half]}]] ohm,\
+        C [format %.4g [expr {[dict get $tank_room c_node] / 2}]] F differential (block run)"
+
+    # amplitude loop planes
+    dict set params plane [amplitude_planes $all_temperatures $f_tank $supply]
+
+    # first pass at room temperature
+    set starts [list [expr {0.4 * $supply}] [expr {0.5 * $supply}]]
+    set runs {}
+    foreach code $codes {
+        dict set runs [list $code $room] [dict create supply $supply temperature $room code $code \
+            frequency $f_tank vtail_starts $starts]
+    }
+    set first [balances $runs $params $tolerance_first]
+    set partial $params
+    set balanced {}
+    set drives {}
+    foreach code $codes {
+        dict set balanced $code [dict get $first [list $code $room]]
+        dict set drives $code $f_tank
+    }
+    dict for {code entry} [core_entries $balanced $drives] {
+        dict set partial core $code $room $entry
+    }
+    set drive {}
+    foreach code $codes {
+        dict set drive $code [model::frequency $partial $code $room]
+    }
+    say "first pass at $room C: code frequencies [join [lmap c $codes {format %.5g [dict get $drive $c]}] {, }] Hz (model)"
+
+    # second pass at every code and temperature
+    # Each temperature starts from the room balance, moved along the room
+    # slope by the change of the tank's loss.
+    set runs {}
+    foreach code $codes {
+        lassign [dict get $first [list $code $room]] vtail - - slope
+        set omega [expr {2 * $model::pi * [dict get $drive $code]}]
+        set loss_room [model::loss $params $room $omega]
+        foreach t $all_temperatures {
+            set guess $vtail
+            if {$slope ne "" && $slope < 0} {
+                set guess [expr {$vtail - ([model::loss $params $t $omega] / $loss_room - 1.0) / $slope}]
+            }
+            dict set runs [list $code $t] [dict create supply $supply temperature $t code $code \
+                frequency [dict get $drive $code] vtail_starts [list $guess [expr {$guess + 0.01 * $supply}]]]
+        }
+    }
+    set second [balances $runs $params [dict get $options loss]]
+
+    # check the loop's plane at each balance and redo those that moved
+    # The middle code is checked at every temperature, and another code only
+    # where its vtail lies far from the middle's (15 mV unless the options say
+    # otherwise), because the loop's output current bends away from a plane at
+    # high vtail.
+    if {$loop_ready} {
+        set middle [lindex $codes [expr {[llength $codes] / 2}]]
+        set points {}
+        foreach t $all_temperatures {
+            lappend points $t [lindex [dict get $second [list $middle $t]] 0]
+        }
+        set planes [check_planes [dict get $params plane] $points [dict get $drive $middle] $supply check]
+        dict set params plane $planes
+        set own {}
+        foreach code $codes {
+            set far {}
+            foreach {t middle_vtail} $points {
+                set vtail [lindex [dict get $second [list $code $t]] 0]
+                if {$code != $middle && abs($vtail - $middle_vtail) > [dict get $options far]} {
+                    lappend far $t $vtail
+                } else {
+                    dict set own [list $code $t] [dict get $planes $t]
+                }
+            }
+            if {[llength $far]} {
+                set checked [check_planes $planes $far [dict get $drive $code] $supply "c${code}_check"]
+                foreach {t vtail} $far {
+                    dict set own [list $code $t] [dict get $checked $t]
+                }
+            }
+        }
+        set again {}
+        set report {}
+        dict for {key plane} $own {
+            lassign [dict get $second $key] vtail - result
+            set residual [expr {[regulated $plane $vtail] / [dict get $result amplitude] - 1.0}]
+            lappend report [format "code %d %s C %+.2f %%" {*}$key [expr {100 * $residual}]]
+            if {abs($residual) > [dict get $options amplitude]} {
+                dict set again $key [dict merge [dict get $runs $key] [dict create plane $plane \
+                    vtail_starts [list $vtail [expr {$vtail + 0.005 * $supply}]]]]
+            }
+        }
+        say "amplitude loop check, off the plane: [join $report {, }]"
+        if {[dict size $again]} {
+            set second [dict merge $second [balances $again $params [dict get $options loss]]]
+        }
+    }
+
+    # assemble
+    foreach t $all_temperatures {
+        set balanced {}
+        foreach code $codes {
+            dict set balanced $code [dict get $second [list $code $t]]
+        }
+        dict for {code entry} [core_entries $balanced $drive] {
+            dict set params core $code $t $entry
+        }
+    }
+    if {$loop_ready} {
+        foreach t $all_temperatures {
+            dict set params hold $t [dict get $params plane $t hold]
+        }
+    }
+    return $params
+}

@@ -1,0 +1,313 @@
+# Transistor points of the whole circuit
+source [file join [file dirname [info script]] blocks.tcl]
+
+namespace eval points {
+    variable step 5e-12
+    variable window 40e-9
+    variable first_check 120e-9
+    variable check_every 20e-9
+    variable limit 900e-9
+    variable settled_ppm 2.0
+    variable kick_width 30e-12
+    variable source_resistance 1e3
+}
+
+# Integration error of a transient at a fixed step
+# The tank alone, with the core's capacitance and a linear negative conductance
+# that cancels its loss, rings once at the step and once at a quarter of it.
+# The differences in frequency and in growth rate are the integration's own.
+proc points::integration {params temperature frequency step} {
+    set omega [expr {2 * $model::pi * $frequency}]
+    set c_core [model::core_capacitance $params $temperature]
+    set loss [model::loss $params $temperature $omega]
+    set decks {}
+    foreach {label h} [list coarse $step fine [expr {$step / 4.0}]] {
+        set name [format "ringing_t%s_%s" $temperature $label]
+        set lines [blocks::prefix "tank ringing at $h s" [dict get $params supply]]
+        lappend lines \
+            "vvdd vdd 0 {supply}" \
+            "xtank ip in vdd 0 tnull_tank" \
+            "ccore ip in $c_core" \
+            "gloss ip in ip in [expr {-$loss}]" \
+            "ikick in ip pwl(10p 0 20p 5m 40p 5m 50p 0)" \
+            ".control" \
+            "set num_threads=1" \
+            "option temp=$temperature" \
+            "save v(ip) v(in)" \
+            "tran $h 12n 0 $h" \
+            "let steps = length(time)" \
+            "echo steps_run = \$&steps" \
+            "wrdata $name.txt v(ip)-v(in)" \
+            "echo run_complete" \
+            ".endc"
+        lappend decks [blocks::write_deck [blocks::path $name.sp] $lines]
+    }
+    blocks::in_folder {blocks::run $decks}
+
+    set rates {}
+    foreach label {coarse fine} {
+        lassign [measure::read_table [blocks::path [format "ringing_t%s_%s.txt" $temperature $label]] 2] t v
+        set f [measure::frequency [between [measure::crossings $t $v rise] 2e-9 12e-9]]
+        set early [window_amplitude $t $v $f 2e-9 4e-9]
+        set late [window_amplitude $t $v $f 10e-9 12e-9]
+        dict set rates $label [list $f [expr {log($late / $early) / 8e-9}]]
+    }
+    lassign [dict get $rates coarse] f_coarse growth_coarse
+    lassign [dict get $rates fine] f_fine growth_fine
+    return [dict create ratio [expr {$f_coarse / $f_fine - 1.0}] damping [expr {$growth_coarse - $growth_fine}]]
+}
+
+# Fundamental amplitude over a slice of a record
+proc points::window_amplitude {times values frequency from to} {
+    set ts {}
+    set vs {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            lappend ts $t
+            lappend vs $v
+        }
+    }
+    lassign [measure::fourier $ts $vs $frequency 1] re im
+    return [expr {hypot($re, $im)}]
+}
+
+# Starting state of a point from its own block runs
+# The simulated circuit runs lower in frequency and loses more than the real
+# one by the integration's error. The core is therefore balanced at the
+# frequency that the simulator will run at, against the tank's loss there plus
+# the integration's own, and the loop's plane is checked at the point's vtail.
+# Two rounds bring the amplitude and vtail together, and none takes the model's
+# own values. The kick charge puts the amplitude on the tank's capacitance
+# together with the devices' own.
+proc points::start {params code temperature supply integration label {rounds 2}} {
+    set core [model::core_at $params $code $temperature]
+    set tank [model::tank_at $params $temperature]
+    set capacitance [expr {[dict get $tank c_node] / 2.0 + [model::core_capacitance $params $temperature]}]
+    set frequency [expr {[model::frequency $params $code $temperature] * (1 + [dict get $integration ratio])}]
+    set loss [expr {[model::loss $params $temperature [expr {2 * $model::pi * $frequency}]] \
+        - 2 * $capacitance * [dict get $integration damping]}]
+    set vtail [dict get $core vtail]
+    set key [list $code $temperature]
+    set plane [dict get $params plane $temperature]
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set planes [blocks::check_planes [dict get $params plane] [list $temperature $vtail] $frequency $supply ${label}_$round]
+        dict set params plane $planes
+        set plane [dict get $planes $temperature]
+        set run [dict create supply $supply temperature $temperature code $code frequency $frequency \
+            loss $loss vtail_starts [list $vtail [expr {$vtail + 0.005 * $supply}]]]
+        set vtail [lindex [dict get [blocks::balances [dict create $key $run] $params] $key] 0]
+    }
+    set amplitude [blocks::regulated $plane $vtail]
+    return [dict create frequency $frequency amplitude $amplitude vtail $vtail \
+        hold [dict get $plane hold] charge [expr {$amplitude * $capacitance}]]
+}
+
+# Whole-circuit deck
+# The bench feeds en, the bits and ibias through real source impedances. Two
+# short current pulses start the tanks at their settled amplitude with Q a
+# quarter period ahead of I, and are zero for the rest of the run. Unless the
+# options give a stop time, the run checks its frequency every 20 ns and stops
+# once two checks in a row find two consecutive windows in agreement.
+proc points::deck {name code temperature supply start options} {
+    variable step
+    variable window
+    variable first_check
+    variable check_every
+    variable limit
+    variable settled_ppm
+    variable kick_width
+    variable source_resistance
+    set step [dict get [dict merge [dict create step $step] $options] step]
+    set settle [expr {[dict exists $options stop] ? 0 : 1}]
+    set stop [expr {$settle ? $limit : [dict get $options stop]}]
+
+    set frequency [dict get $start frequency]
+    set current [expr {[dict get $start charge] / $kick_width}]
+    set edge [expr {$kick_width / 3.0}]
+    set t1 10e-12
+    set t2 [expr {$t1 + 0.25 / $frequency}]
+    set pulse {}
+    foreach t0 [list $t1 $t2] {
+        lappend pulse [format "pwl(%g 0 %g %g %g %g %g 0)" $t0 [expr {$t0 + $edge}] $current \
+            [expr {$t0 + $kick_width}] $current [expr {$t0 + $kick_width + $edge}]]
+    }
+
+    set lines [blocks::prefix "whole circuit at code $code, $temperature C" $supply]
+    lappend lines ".include [file join $blocks::root circuits tnull_osc.sp]" \
+        "vvdd vdd 0 {supply}" \
+        "ven enable 0 {supply}" \
+        "ren enable en $source_resistance" \
+        "iib vdd ibias $blocks::ibias" \
+        "rib vdd ibias 10meg" \
+        "cib ibias 0 50f"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{supply}" : 0}]
+        lappend lines "vb$bit bit$bit 0 $level" "rb$bit bit$bit b$bit $source_resistance"
+    }
+    lappend lines \
+        "xosc vdd 0 en ibias b0 b1 b2 b3 b4 b5 ip in qp qn tnull_osc" \
+        "ikicki in ip [lindex $pulse 0]" \
+        "ikickq qp qn [lindex $pulse 1]" \
+        ".ic v(xosc.vtail)=[dict get $start vtail] v(xosc.xaac.hold)=[dict get $start hold]" \
+        ".control" \
+        "set num_threads=1" \
+        "option temp=$temperature" \
+        "save v(ip) v(in) v(qp) v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd)"
+
+    if {$settle} {
+        # stop at each check and compare two windows of whole cycles
+        # The run stops once two checks in a row agree. ngspice keeps a measure
+        # to seven digits, so the window's length is measured rather than its
+        # ends, and the limit here sits below the one that the bench applies.
+        set cycles [expr {int(floor(0.95 * $window * $frequency))}]
+        lappend lines \
+            "stop when time > $first_check" \
+            "tran $step $stop 0 $step" \
+            "let check = $first_check" \
+            "let passes = 0" \
+            "let settled = 0" \
+            "while settled = 0" \
+            "  let vd = v(ip) - v(in)" \
+            "  let w1 = check - [expr {2 * $window}]" \
+            "  let w2 = check - $window" \
+            "  meas tran p1 trig vd val=0 rise=1 td=\$&w1 targ vd val=0 rise=[expr {$cycles + 1}] td=\$&w1" \
+            "  meas tran p2 trig vd val=0 rise=1 td=\$&w2 targ vd val=0 rise=[expr {$cycles + 1}] td=\$&w2" \
+            "  let residual = (p1 / p2 - 1) * 1e6" \
+            "  echo settle_check \$&check \$&residual" \
+            "  if abs(residual) < [expr {0.8 * $settled_ppm}]" \
+            "    let passes = passes + 1" \
+            "  else" \
+            "    let passes = 0" \
+            "  end" \
+            "  if passes > 1" \
+            "    let settled = 1" \
+            "  else" \
+            "    let check = check + $check_every" \
+            "    if check > $stop" \
+            "      let settled = 2" \
+            "    else" \
+            "      delete all" \
+            "      stop when time > \$&check" \
+            "      resume" \
+            "    end" \
+            "  end" \
+            "end"
+    } else {
+        lappend lines "tran $step $stop 0 $step"
+    }
+    lappend lines \
+        "let steps = length(time)" \
+        "echo steps_run = \$&steps" \
+        "wrdata $name.txt v(ip)-v(in) v(qp)-v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd)" \
+        "echo run_complete" \
+        ".endc"
+    return [blocks::write_deck [blocks::path $name.sp] $lines]
+}
+
+# Frequency, settling, amplitude and phase of a point
+# The windows are those of the run's last two checks, counted as the run
+# counts them, and the residual is the larger of the two.
+proc points::evaluate {name frequency {settle 1}} {
+    variable window
+    set handle [open [blocks::path $name.log] r]
+    set text [read $handle]
+    close $handle
+    set steps 0
+    regexp {steps_run = (\d+)} $text -> steps
+
+    lassign [measure::read_table [blocks::path $name.txt] 10] t vi - vq - vtail - hold - supply
+    set crossings_i [measure::crossings $t $vi rise]
+    set crossings_q [measure::crossings $t $vq rise]
+    set end [lindex $t end]
+    set checks [list $end]
+    if {$settle} {
+        set checks [lmap {- check -} [regexp -all -inline {settle_check (\S+) (\S+)} $text] {set check}]
+        if {![llength $checks]} {
+            error "$name: no settling check in the log"
+        }
+        set checks [lrange $checks end-1 end]
+    }
+
+    # two windows of whole cycles before each check
+    set cycles [expr {int(floor(0.95 * $window * $frequency))}]
+    set residuals {}
+    foreach check $checks {
+        set f_window {}
+        foreach start [list [expr {$check - 2 * $window}] [expr {$check - $window}]] {
+            lappend f_window [measure::window_frequency $crossings_i $start $cycles]
+        }
+        lassign $f_window f_previous f_last
+        lappend residuals [measure::ppm $f_last $f_previous]
+    }
+    set residual [lindex $residuals end]
+    foreach r $residuals {
+        if {abs($r) > abs($residual)} {
+            set residual $r
+        }
+    }
+    set check [lindex $checks end]
+
+    # amplitude and phase over the last window
+    set from [expr {$check - $window}]
+    lassign [measure::fourier $t $vi $f_last 1 $from] re im
+    set amplitude_i [expr {hypot($re, $im)}]
+    lassign [measure::fourier $t $vq $f_last 1 $from] re im
+    set amplitude_q [expr {hypot($re, $im)}]
+    set phase [measure::phase [between $crossings_i $from $check] [between $crossings_q $from $check]]
+    set earlier [expr {$from - $window}]
+    set phase_previous [measure::phase [between $crossings_i $earlier $from] [between $crossings_q $earlier $from]]
+    return [dict create frequency $f_last previous $f_previous residual $residual steps $steps \
+        phase_previous $phase_previous \
+        stop $end check $check amplitude_i $amplitude_i amplitude_q $amplitude_q phase $phase \
+        vtail [measure::mean $t $vtail $f_last $from] hold [measure::mean $t $hold $f_last $from] \
+        supply_current [expr {-[measure::mean $t $supply $f_last $from]}]]
+}
+
+proc points::between {values low high} {
+    set result {}
+    foreach value $values {
+        if {$value >= $low && $value <= $high} {
+            lappend result $value
+        }
+    }
+    return $result
+}
+
+# Prepare, run and read a set of points
+# Each entry of the list is a label, its model parameters, temperature and
+# supply. The points run together, a few at a time, and each is read on its
+# own, so one that fails leaves the others' figures. Returns a dictionary of
+# label to start and result, or to the error.
+proc points::run_set {code entries options} {
+    set options [dict merge [dict create step $points::step rounds 2] $options]
+    set step [dict get $options step]
+    set settle [expr {![dict exists $options stop]}]
+    set decks {}
+    set starts {}
+    foreach {label params temperature supply} $entries {
+        set estimate [model::frequency $params $code $temperature]
+        set integration [integration $params $temperature $estimate $step]
+        blocks::say [format "integration at %.3g s, %s: frequency %+.0f ppm, growth %+.3g /s against a quarter of the step" \
+            $step $label [expr {1e6 * [dict get $integration ratio]}] [dict get $integration damping]]
+        set start [start $params $code $temperature $supply $integration $label [dict get $options rounds]]
+        blocks::say [format "point %s starts at %.4f V, vtail %.4f V, hold %.4f V" $label \
+            [dict get $start amplitude] [dict get $start vtail] [dict get $start hold]]
+        dict set starts $label $start
+        lappend decks [deck "point_$label" $code $temperature $supply $start $options]
+    }
+    set problems [blocks::in_folder {blocks::run_each $decks}]
+    set outcome {}
+    foreach {label params temperature supply} $entries deck $decks {
+        set start [dict get $starts $label]
+        set problem [dict get $problems $deck]
+        if {$problem eq "" && [catch {evaluate "point_$label" [dict get $start frequency] $settle} result]} {
+            set problem $result
+        }
+        if {$problem ne ""} {
+            dict set outcome $label [dict create error $problem start $start]
+        } else {
+            dict set outcome $label [dict create result $result start $start]
+        }
+    }
+    return $outcome
+}

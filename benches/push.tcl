@@ -1,0 +1,73 @@
+# Supply pushing bench
+source [file join [file dirname [info script]] lib points.tcl]
+source [file join [file dirname [info script]] lib search.tcl]
+source [file join [file dirname [info script]] lib report.tcl]
+
+set supplies {1.14 1.26}
+set room 27
+
+blocks::setup push
+blocks::say "corner [blocks::setting corner]: process $::env(SIGNOFF_PROCESS), vdd [blocks::setting vdd] V"
+
+# check the cells
+set elements [blocks::netlist_cells]
+foreach cell {tnull_tank tnull_core tnull_aac tnull_bias} {
+    if {[dict get $elements $cell] == 0} {
+        report::missing "$cell is empty, so the block runs and the whole circuit cannot run"
+    }
+}
+if {[llength $report::missing]} {
+    report::finish
+}
+
+# block runs and the search at the nominal supply
+if {[catch {blocks::characterize {27 37} {0 32 63}} params]} {
+    report::fail "block runs: $params"
+    report::finish
+}
+blocks::write_params $params
+report::source "production search on the first-cut Tcl tank model, fed by block runs at [blocks::setting vdd] V"
+set code [dict get [search::run [list model::frequency $params] 0 blocks::say] code]
+report::figure code $code %d
+
+# block runs at each supply for the points' starting state
+set entries {}
+foreach supply $supplies {
+    if {[catch {blocks::characterize [list $room] [list $code] $supply} at_supply]} {
+        report::fail "block runs at $supply V: $at_supply"
+        report::finish
+    }
+    lappend entries [format "%dmv" [expr {round(1000 * $supply)}]] $at_supply $room $supply
+}
+
+# transistor points at both supplies
+report::source "schematic transistors of the whole circuit (tnull_osc) at code $code and $room C, settled from the block runs' state"
+set outcome [points::run_set $code $entries {}]
+set frequencies {}
+foreach {label - - supply} $entries {
+    set entry [dict get $outcome $label]
+    if {[dict exists $entry error]} {
+        report::fail "point at $supply V: [dict get $entry error]"
+        continue
+    }
+    set point [dict get $entry result]
+    lappend frequencies [dict get $point frequency]
+    report::figure point_${label}_freq_ghz [expr {[dict get $point frequency] / 1e9}] %.9f
+    report::figure point_${label}_residual_ppm [dict get $point residual] %.3f
+    report::figure point_${label}_steps [dict get $point steps] %d
+    blocks::say [format "point at %s V: stopped at %.0f ns, amplitude I %.4f V Q %.4f V, vtail %.4f V, supply %.3f mA" \
+        $supply [expr {1e9 * [dict get $point stop]}] [dict get $point amplitude_i] [dict get $point amplitude_q] \
+        [dict get $point vtail] [expr {1e3 * [dict get $point supply_current]}]]
+    if {abs([dict get $point residual]) >= $points::settled_ppm} {
+        report::fail "point at $supply V did not settle within $points::settled_ppm ppm"
+    }
+}
+
+# pushing against the mean of both points
+if {[llength $frequencies] == 2} {
+    lassign $frequencies low high
+    set mean [expr {($low + $high) / 2.0}]
+    report::figure push_ppm [expr {abs([measure::ppm $high $mean] - [measure::ppm $low $mean])}] %.2f
+}
+
+report::finish

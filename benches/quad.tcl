@@ -1,0 +1,66 @@
+# Quadrature error bench
+source [file join [file dirname [info script]] lib points.tcl]
+source [file join [file dirname [info script]] lib search.tcl]
+source [file join [file dirname [info script]] lib report.tcl]
+
+set room 27
+set step 10e-12
+set stop 400e-9
+set lock_deg 0.5
+
+blocks::setup quad
+blocks::say "corner [blocks::setting corner], seed [blocks::setting seed]"
+blocks::say "the block runs and the transient are other netlists, so they draw other mismatch numbers;\
+    the sample is trimmed by its own block runs as a part would be"
+
+# check the cells
+set elements [blocks::netlist_cells]
+foreach cell {tnull_tank tnull_core tnull_aac tnull_bias} {
+    if {[dict get $elements $cell] == 0} {
+        report::missing "$cell is empty, so the block runs and the whole circuit cannot run"
+    }
+}
+if {[llength $report::missing]} {
+    report::finish
+}
+
+# block runs of this sample and its search
+# A looser balance and the transient's step are enough to pick the sample's
+# code, and keep the sample within its share of the run.
+set blocks::step $step
+if {[catch {blocks::characterize [list $room 37] {0 32 63} "" {loss 2e-3 amplitude 0.02 far 1.0}} params]} {
+    report::fail "block runs: $params"
+    report::finish
+}
+blocks::write_params $params
+report::source "production search on the first-cut Tcl tank model, fed by this sample's block runs"
+set code [dict get [search::run [list model::frequency $params] 0 blocks::say] code]
+report::figure code $code %d
+
+# one transient of the whole circuit
+report::source "schematic transistors of the whole circuit (tnull_osc) at code $code and $room C,\
+    [format %.0f [expr {$stop * 1e9}]] ns at [format %.0f [expr {$step * 1e12}]] ps from the block runs' state, last [format %.0f [expr {$points::window * 1e9}]] ns"
+set outcome [points::run_set $code [list transient $params $room [blocks::setting vdd]] \
+    [dict create step $step stop $stop rounds 0]]
+set entry [dict get $outcome transient]
+if {[dict exists $entry error]} {
+    report::fail "transient: [dict get $entry error]"
+} else {
+    set point [dict get $entry result]
+    blocks::say [format "transient: amplitude I %.4f V Q %.4f V, frequency %.6f GHz, vtail %.4f V" \
+        [dict get $point amplitude_i] [dict get $point amplitude_q] [expr {[dict get $point frequency] / 1e9}] \
+        [dict get $point vtail]]
+    report::figure phase_deg [dict get $point phase] %.3f
+    report::figure error_deg [expr {[dict get $point phase] - 90.0}] %.3f
+
+    # check that the tanks are locked
+    # Without coupling (code 0) or with too little of it, the two tanks run
+    # apart and the phase read in one window means nothing.
+    set drift [expr {[dict get $point phase] - [dict get $point phase_previous]}]
+    blocks::say [format "phase moved by %+.3f deg between the last two %.0f ns windows" $drift [expr {1e9 * $points::window}]]
+    if {abs($drift) > $lock_deg} {
+        report::fail "the tanks are not locked in quadrature at code $code"
+    }
+}
+
+report::finish

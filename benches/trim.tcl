@@ -1,0 +1,114 @@
+# Trim and drift bench
+source [file join [file dirname [info script]] lib points.tcl]
+source [file join [file dirname [info script]] lib search.tcl]
+source [file join [file dirname [info script]] lib report.tcl]
+
+set block_temperatures {0 27 37 70}
+set codes {0 32 63}
+set point_temperatures {0 27 70}
+set sweep {}
+for {set t 0} {$t <= 70} {incr t 5} {
+    lappend sweep $t
+}
+set sweep [lsort -integer -unique [concat $sweep 27]]
+
+blocks::setup trim
+blocks::say "corner [blocks::setting corner]: process $::env(SIGNOFF_PROCESS), vdd [blocks::setting vdd] V"
+
+# check the cells
+set elements [blocks::netlist_cells]
+blocks::say "elements of each cell in the netlist: [join [lmap {cell n} $elements {format "%s %d" $cell $n}] {, }]"
+foreach cell {tnull_tank tnull_core} {
+    if {[dict get $elements $cell] == 0} {
+        report::missing "$cell is empty, so neither the block runs nor the whole circuit can run"
+    }
+}
+if {[llength $report::missing]} {
+    report::finish
+}
+if {!$blocks::loop_ready} {
+    report::missing "tnull_aac or tnull_bias is empty: the block runs use a regulated amplitude of\
+        [format %.1f $blocks::fixed_amplitude] V and the whole circuit cannot run"
+}
+
+# block runs
+if {[catch {blocks::characterize $block_temperatures $codes} params]} {
+    report::fail "block runs: $params"
+    report::finish
+}
+blocks::write_params $params
+if {$blocks::loop_ready} {
+    blocks::say "block runs of the schematic cells at this corner (core with the amplitude loop and the top's wire loads):"
+} else {
+    blocks::say "block runs of the schematic cells at this corner (core with the top's wire loads, fixed amplitude):"
+}
+foreach code $codes {
+    foreach t $block_temperatures {
+        set core [dict get $params core $code $t]
+        set per_vtail [dict get $core loss_per_vtail]
+        set per_vtail [expr {$per_vtail eq "" ? "not found" : [format "%+.2f %%" [expr {-$per_vtail}]]}]
+        blocks::say [format "  code %2d, %2d C: vtail %.4f V, amplitude %.4f V, core %+.4e %+.4ej S at %.5g GHz,\
+            %s of the loss for +10 mV of vtail, harmonics d3 %.2e c2 %.2e S^2, core current %.3f mA" \
+            $code $t [dict get $core vtail] [dict get $core amplitude] [dict get $core g] [dict get $core b] \
+            [expr {[dict get $core drive] / 1e9}] $per_vtail \
+            [dict get $core d3] [dict get $core c2] [expr {1e3 * [dict get $core supply_current]}]]
+    }
+}
+
+# production search on the model
+report::source "first-cut Tcl tank model fed by the block runs above"
+set result [search::run [list model::frequency $params] 0 blocks::say]
+set code [dict get $result code]
+report::figure code $code %d
+
+# model sweep from 0 to 70 C
+set model_drift [model::drift $params $code $sweep]
+blocks::say "model drift at code $code: [join [lmap t $sweep d $model_drift {format "%d C %+.1f" $t $d}] {, }] ppm"
+lassign [measure::extremes $model_drift] high low
+report::figure model_drift_max_ppm $high %.2f
+report::figure model_drift_min_ppm $low %.2f
+set model_changes [model::drift $params $code {0 70}]
+
+# transistor points at the searched code
+if {!$blocks::loop_ready} {
+    report::finish
+}
+report::source "schematic transistors of the whole circuit (tnull_osc) at code $code, settled from the block runs' state"
+set entries {}
+foreach t $point_temperatures {
+    lappend entries ${t}c $params $t [blocks::setting vdd]
+}
+set outcome [points::run_set $code $entries {}]
+
+# frequencies, settling and drift
+set frequencies {}
+foreach t $point_temperatures {
+    set entry [dict get $outcome ${t}c]
+    if {[dict exists $entry error]} {
+        report::fail "point at $t C: [dict get $entry error]"
+        continue
+    }
+    set point [dict get $entry result]
+    dict set frequencies $t [dict get $point frequency]
+    report::figure point_${t}c_freq_ghz [expr {[dict get $point frequency] / 1e9}] %.9f
+    report::figure point_${t}c_residual_ppm [dict get $point residual] %.3f
+    report::figure point_${t}c_steps [dict get $point steps] %d
+    blocks::say [format "point at %d C: stopped at %.0f ns, amplitude I %.4f V Q %.4f V, phase %.2f deg, vtail %.4f V, supply %.3f mA" \
+        $t [expr {1e9 * [dict get $point stop]}] [dict get $point amplitude_i] [dict get $point amplitude_q] \
+        [dict get $point phase] [dict get $point vtail] [expr {1e3 * [dict get $point supply_current]}]]
+    if {abs([dict get $point residual]) >= $points::settled_ppm} {
+        report::fail "point at $t C did not settle within $points::settled_ppm ppm by [format %.0f [expr {1e9 * $points::limit}]] ns"
+    }
+}
+if {[dict size $frequencies] == [llength $point_temperatures]} {
+    set changes [measure::drift [list [dict get $frequencies 0] [dict get $frequencies 70]] [dict get $frequencies 27]]
+    lassign [measure::extremes $changes] high low
+    report::figure drift_max_ppm $high %.2f
+    report::figure drift_min_ppm $low %.2f
+    blocks::say [format "change from 27 C: transistors %+.1f and %+.1f ppm, model %+.1f and %+.1f ppm at 0 and 70 C" \
+        {*}$changes {*}$model_changes]
+    report::source "model against schematic transistors, change from 27 C to 0 C and to 70 C"
+    report::figure model_error_ppm [measure::model_error $model_changes $changes] %.2f
+}
+
+report::finish

@@ -1,0 +1,188 @@
+# Block run and transistor point tests
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+source [file join [file dirname [info script]] .. benches lib points.tcl]
+set cases [file join [file dirname [info script]] cases]
+set pi [expr {acos(-1)}]
+
+# Scratch folder laid out like a bench's own
+set scratch [file join [temporaryDirectory] blocks_scratch]
+file delete -force $scratch
+file mkdir [file join $scratch blocks]
+dict set blocks::settings dir $scratch
+
+proc read_case {name} {
+    set handle [open [file join $::cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_rows {path rows} {
+    set handle [open $path w]
+    foreach row $rows {
+        puts $handle [join [lmap x $row {format %.10e $x}] "  "]
+    }
+    close $handle
+}
+
+# Driven core record with a known admittance into the core
+# Each current column is that of ngspice's source, which flows out of the core.
+proc core_record {path f amplitude g b third second dc} {
+    set w [expr {2 * $::pi * $f}]
+    set rows {}
+    for {set k 0} {$k <= 5 * 200} {incr k} {
+        set t [expr {$k / (200.0 * $f)}]
+        set s [expr {sin($w * $t)}]
+        set c [expr {cos($w * $t)}]
+        set vid [expr {$amplitude * $s}]
+        set vqd [expr {$amplitude * $c}]
+        set iid [expr {$amplitude * ($g * $s + $b * $c) + $third * sin(3 * $w * $t)}]
+        set iqd [expr {$amplitude * ($g * $c - $b * $s) + $third * cos(3 * $w * $t)}]
+        set common [expr {$dc + $second * cos(2 * $w * $t)}]
+        lappend rows [list $t [expr {1.2 + $vid / 2}] $t [expr {1.2 - $vid / 2}] \
+            $t [expr {1.2 + $vqd / 2}] $t [expr {1.2 - $vqd / 2}] \
+            $t [expr {-($iid + $common)}] $t [expr {-(-$iid + $common)}] \
+            $t [expr {-($iqd + $common)}] $t [expr {-(-$iqd + $common)}]]
+    }
+    write_rows $path $rows
+}
+
+# Whole-circuit record whose frequency steps up by a ratio at 160 ns
+proc point_record {path f ratio phase} {
+    set rows {}
+    set angle 0.0
+    set step 10e-12
+    for {set k 0} {$k <= 20000} {incr k} {
+        set t [expr {$k * $step}]
+        set frequency [expr {$t < 160e-9 ? $f : $f * $ratio}]
+        lappend rows [list $t [expr {0.4 * sin($angle)}] $t [expr {0.4 * sin($angle + $phase * $::pi / 180)}] \
+            $t 0.52 $t 0.36 $t -3e-3]
+        set angle [expr {$angle + 2 * $::pi * $frequency * $step}]
+    }
+    write_rows $path $rows
+}
+
+test log-1 {a complete run passes} -body {
+    blocks::check_output [read_case log_good.txt] 0
+} -result {}
+
+test log-2 {an error line fails the run} -body {
+    blocks::check_output [read_case log_error.txt] 0
+} -match glob -result {Error on line*}
+
+test log-3 {a step that got too small fails the run} -body {
+    blocks::check_output [read_case log_timestep.txt] 0
+} -match glob -result {*Timestep too small*}
+
+test log-4 {a run that never completed fails} -body {
+    blocks::check_output [read_case log_unfinished.txt] 0
+} -result {the run did not complete}
+
+test log-5 {a non-zero exit fails the run} -body {
+    blocks::check_output [read_case log_good.txt] 1
+} -result {ngspice exit status 1}
+
+test log-7 {a singular matrix that gmin stepping gets past passes} -body {
+    blocks::check_output [read_case log_singular_recovered.txt] 0
+} -result {}
+
+test log-8 {an operating point that stepping cannot find fails} -body {
+    blocks::check_output [read_case log_aborted.txt] 0
+} -match glob -result {*aborted*}
+
+test log-6 {time steps are counted from every run} -body {
+    set blocks::steps 0
+    blocks::count_steps [read_case log_good.txt]
+    blocks::count_steps [read_case log_timestep.txt]
+    set blocks::steps
+} -result 25097
+
+test cells-1 {elements of each cell, an absent loop is not ready} -body {
+    dict set blocks::settings netlist [file join $cases cells_without_loop.spice]
+    list [blocks::netlist_cells] $blocks::loop_ready
+} -result {{tnull_tank 6 tnull_core 2 tnull_aac 0 tnull_bias 1} 0}
+
+test loads-1 {wire loads of the top, continuation joined, other cells left out} -body {
+    blocks::top_loads [file join $cases top_osc.sp]
+} -result {{xwip ip vss cparasitic c=20f} {xwtail vtail vss cparasitic c=30f  w=1u}}
+
+test core-1 {admittance into the core with its signs} -body {
+    set record [file join $scratch core.txt]
+    core_record $record 2.4e9 0.4 -1.3e-3 9.6e-4 0 0 0
+    set result [blocks::core_result $record 2.4e9]
+    list [format %.4e [dict get $result g]] [format %.4e [dict get $result b]] \
+        [format %.2f [dict get $result drive_phase]] [format %.3f [dict get $result amplitude]]
+} -result {-1.3000e-03 9.6000e-04 90.00 0.400}
+
+test core-2 {harmonic currents and supply current} -body {
+    set record [file join $scratch core.txt]
+    core_record $record 2.4e9 0.4 -1.3e-3 9.6e-4 20e-6 30e-6 0.6e-3
+    set result [blocks::core_result $record 2.4e9]
+    list [format %.2e [dict get $result d3]] [format %.2e [dict get $result c2]] \
+        [expr {[dict get $result d2] < 1e-20}] [format %.3e [dict get $result supply_current]]
+} -result [list [format %.2e [expr {(20e-6 / 0.4) ** 2}]] [format %.2e [expr {(30e-6 / 0.4) ** 2}]] 1 2.400e-03]
+
+test core-3 {a record with a missing column fails} -body {
+    set record [file join $scratch short.txt]
+    write_rows $record {{0 1 0 1} {1e-12 1 1e-12 1}}
+    blocks::core_result $record 2.4e9
+} -returnCodes error -match glob -result {*expected 16*}
+
+test plane-1 {regulated amplitude on the loop's plane} -body {
+    set plane [dict create amplitude 0.4 vtail 0.48 current 1e-7 per_amplitude -6e-6 per_vtail -8e-7]
+    list [format %.5f [blocks::regulated $plane 0.48]] [format %.5f [blocks::regulated $plane 0.58]]
+} -result {0.41667 0.40333}
+
+test secant-1 {secant step lands on the root of a straight line} -body {
+    format %.6f [blocks::next_point {{0.4 -0.2 {}} {0.5 0.3 {}}}]
+} -result 0.440000
+
+test secant-2 {a secant outside the bracket falls back to false position} -body {
+    format %.4f [blocks::next_point {{0.40 -0.2 {}} {0.60 0.2 {}} {0.55 0.19 {}}}]
+} -result 0.4769
+
+test secant-3 {an extrapolation is limited to four times the last step} -body {
+    format %.3f [blocks::next_point {{0.40 -0.2 {}} {0.41 -0.199 {}}}]
+} -result 0.450
+
+test slope-1 {slope at the solution from its nearest neighbour} -body {
+    format %.3f [blocks::local_slope {{0.50 0.2 {}} {0.60 -0.1 {}} {0.58 -0.02 {}}} {0.58 -0.02 {}}]
+} -result -4.000
+
+test slope-2 {a solution found at the first point has no slope} -body {
+    blocks::local_slope {{0.50 0.0001 {}}} {0.50 0.0001 {}}
+} -result {}
+
+test point-1 {settled frequency and residual of the last check} -body {
+    set name point_test
+    point_record [blocks::path $name.txt] 2.4e9 [expr {1 + 5e-6}] 90
+    set handle [open [blocks::path $name.log] w]
+    puts $handle "settle_check 1.8E-07 12.5\nsettle_check 2E-07 1.2\nsteps_run = 20001\nrun_complete"
+    close $handle
+    set result [points::evaluate $name 2.4e9]
+    list [expr {abs([dict get $result residual] - 5) < 0.02}] [format %.6g [dict get $result frequency]] \
+        [format %.2f [dict get $result phase]] [expr {abs([dict get $result amplitude_i] / 0.4 - 1) < 0.005}] \
+        [dict get $result steps]
+} -result {1 2.40001e+09 90.00 1 20001}
+
+test point-2 {Q lagging I reads a negative phase} -body {
+    set name point_lag
+    point_record [blocks::path $name.txt] 2.4e9 1.0 -90
+    set handle [open [blocks::path $name.log] w]
+    puts $handle "settle_check 2E-07 0.1\nsteps_run = 20001\nrun_complete"
+    close $handle
+    format %.2f [dict get [points::evaluate $name 2.4e9] phase]
+} -result -90.00
+
+test point-3 {a log without a settling check fails} -body {
+    set name point_test
+    set handle [open [blocks::path $name.log] w]
+    puts $handle "steps_run = 20001\nrun_complete"
+    close $handle
+    points::evaluate $name 2.4e9
+} -returnCodes error -match glob -result {*no settling check*}
+
+file delete -force $scratch
+cleanupTests
