@@ -30,6 +30,15 @@ raises the frequency by about 3,000 ppm at 70 C, twice the tank's own fall
 of about 1,500 ppm. Because a larger coupling ratio makes the frequency rise
 faster, the null would need a negative code.
 
+The same block runs show the susceptance falling by about 0.3 mS for every mS
+that the conductance rises, which is a phase lead of about 17 degrees in the
+degenerated stage. The capacitance at the split sources (the pair's gate-source
+capacitance and the drains of the 315 tail fingers) against the 400 ohm
+degeneration gives that lead.
+
+At code 0 the coupling is off, so the two tanks are not locked, and the quad
+bench stops with no figure.
+
 Fix
 ---
 
@@ -38,4 +47,12 @@ small change of vtail over 0 to 70 C, for example with less degeneration or
 wider tails, so that its bias and susceptance stay nearly constant. After a
 change, check the block-run table that the trim bench prints: the change per
 10 mV of vtail at 70 C should stay close to the 27 C value, and the search
-should land inside the code range. The fix is open.
+should land inside the code range.
+
+One attempt put a 400 ohm rppd in series with each gate of the core pairs, to
+cancel the lead with a defined lag. The core's susceptance then stayed within
+1 % from 0 C to 37 C and the search moved to code 33, but the gate network's
+loss raised the core current at 27 C from 2.9 mA to 5.7 mA and at 70 C the
+core no longer reached the tank's loss (trim bench, typical corner, block
+runs). The attempt was taken back. The fix is open, and the drift and
+quadrature rows stay in the pending list.
