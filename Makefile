@@ -10,8 +10,10 @@ SIGNOFF ?= signoff
 sim:
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
-# Run what CI runs
-test: own signoff pending
+# Run what CI runs, and print the open items even when sign-off fails
+test: own
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 own:
 	tclsh tests/run.tcl

@@ -29,7 +29,37 @@ room temperature holds the frequency over 0 to 70 C.
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst value over the corners of each row of the
+specification. Every figure comes from the schematic (first-cut transistors,
+no layout yet) and from `signoff sim signoff/tnull_osc.toml BENCH --corner C`
+at the typical, slow and fast corners, except where the run column says
+otherwise. A row that is not met is listed, with its reason, in
+signoff/pending.
+
+| Row | Limit | Worst value | Corner | View | Run |
+|---|---|---|---|---|---|
+| Drift from 0 to 70 C after trim | within ±200 ppm | +1,097 ppm (not met) | typ | schematic, not extracted | trim bench at typ |
+| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 35 ppm | typ | schematic | push bench at typ |
+| Start-up to 90 % of the amplitude | under 2 us | 920 ns | slow | schematic | osc bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | no figure (not met) | typ | schematic | quad bench, 2 samples |
+| Differential amplitude, tank I | 340 to 460 mV | 370.1 and 417.5 mV | slow, fast | schematic | osc bench |
+| Differential amplitude, tank Q | 340 to 460 mV | 370.1 and 417.5 mV | slow, fast | schematic | osc bench |
+| Supply current at code 32 | under 6 mA | 2.94 mA | typ | schematic | osc bench |
+| Frequency at code 32 | 2.352 to 2.448 GHz | 2.4135 GHz | typ | schematic | osc bench |
+| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees | 89.5 degrees | slow | schematic | osc bench |
+| Envelope overshoot after enable | under 20 % | 12.5 % | slow | schematic | osc bench |
+| Model against transistors | under 80 ppm | 48.6 ppm | typ | model and schematic | trim bench at typ |
+| Drift on the model (stretch) | within ±120 ppm | +1,146 ppm (not met) | typ | model | trim bench at typ |
+| Logic bench, flow slack and violations | | not built | | | |
+
+The search returns code 0 at the typical corner, because the core's
+susceptance falls with temperature faster than the coupling can correct
+(doc/failures/core_conductance_ceiling.rst). At code 0 the two tanks are not
+coupled, so the drift is not trimmed and the quad bench gives no figure.
+
+The supply current at full scale and the current at 70 C are larger. The
+trim bench's block runs give a core current of 5.5 mA at 70 C at the typical
+corner, because the loop raises the tails to follow the inductor's loss.
 
 ## Tools
 
