@@ -10,15 +10,7 @@ blocks::setup push
 blocks::say "corner [blocks::setting corner]: process $::env(SIGNOFF_PROCESS), vdd [blocks::setting vdd] V"
 
 # check the cells
-set elements [blocks::netlist_cells]
-foreach cell {tnull_tank tnull_core tnull_aac tnull_bias} {
-    if {[dict get $elements $cell] == 0} {
-        report::missing "$cell is empty, so the block runs and the whole circuit cannot run"
-    }
-}
-if {[llength $report::missing]} {
-    report::finish
-}
+report::require_cells {tnull_tank tnull_core tnull_aac tnull_bias}
 
 # block runs and the search at the nominal supply
 if {[catch {blocks::characterize {27 37} {0 32 63}} params]} {

@@ -14,15 +14,7 @@ blocks::say "the block runs and the transient are other netlists, so they draw o
     the sample is trimmed by its own block runs as a part would be"
 
 # check the cells
-set elements [blocks::netlist_cells]
-foreach cell {tnull_tank tnull_core tnull_aac tnull_bias} {
-    if {[dict get $elements $cell] == 0} {
-        report::missing "$cell is empty, so the block runs and the whole circuit cannot run"
-    }
-}
-if {[llength $report::missing]} {
-    report::finish
-}
+report::require_cells {tnull_tank tnull_core tnull_aac tnull_bias}
 
 # block runs of this sample and its search
 # A looser balance and the transient's step are enough to pick the sample's

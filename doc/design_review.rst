@@ -64,9 +64,11 @@ Findings of the first review
      - blocker
      - Linear stages, and the first-cut model carries the harmonic shift from the
        harmonic currents of its block runs.
-     - trim bench at typ: the model follows the transistors within
-       48.6 ppm at 0 C and 70 C at code 0. The harmonic shift is carried
-       from the block runs' harmonic currents.
+     - trim bench at every corner: the model follows the transistors
+       within 48.6 ppm at typ (code 0) and 135.8 ppm at fast (code 45); at
+       slow the core reaches no balance at 70 C. The harmonic shift is
+       carried from the block runs' harmonic currents. The model row is in
+       the pending list.
    * - R6
      - The CI run cost 360 to 710 CPU-minutes, and one trim run passed the
        30-minute limit of a single run.
@@ -151,6 +153,7 @@ Cases of the second review
      - The oscillator bench runs 3 us from enable and takes the regulated
        amplitude from its last 20 ns window. It gives no amplitude unless that
        window agrees within 1 % with the one before it and with the one 0.5 us
-       earlier, and the goal on settle_pct in the configuration holds it there.
+       earlier, so the amplitude rows fail unmeasured while the envelope
+       still moves.
      - osc bench at every corner: settle_pct 0.09, 0.05 and 0.15 %,
        start-up 814, 920 and 881 ns.

@@ -43,6 +43,20 @@ proc report::cpu_minutes {} {
 # Close the bench with its step count and verdict
 # The exit is non-zero on any failed simulation, unsettled point or missing
 # input, so that the figures printed before are never taken as a pass.
+# Stop unless every listed cell has elements in the netlist
+proc report::require_cells {cells} {
+    variable missing
+    set elements [blocks::netlist_cells]
+    foreach cell $cells {
+        if {[dict get $elements $cell] == 0} {
+            missing "$cell is empty, so the block runs and the whole circuit cannot run"
+        }
+    }
+    if {[llength $missing]} {
+        finish
+    }
+}
+
 proc report::finish {} {
     variable failures
     variable missing

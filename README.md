@@ -38,7 +38,7 @@ signoff/pending.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Drift from 0 to 70 C after trim | within ±200 ppm | +1,097 ppm (not met) | typ | schematic, not extracted | trim bench at typ |
+| Drift from 0 to 70 C after trim | within ±200 ppm | +1,097 ppm (not met), no value at slow | typ | schematic, not extracted | trim bench |
 | Supply pushing, 1.14 to 1.26 V | under 400 ppm | 35 ppm | typ | schematic | push bench at typ |
 | Start-up to 90 % of the amplitude | under 2 us | 920 ns | slow | schematic | osc bench |
 | Quadrature error, sigma over mismatch | under 1.5 degrees | no figure (not met) | typ | schematic | quad bench, 2 samples |
@@ -48,14 +48,18 @@ signoff/pending.
 | Frequency at code 32 | 2.352 to 2.448 GHz | 2.4135 GHz | typ | schematic | osc bench |
 | Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees | 89.5 degrees | slow | schematic | osc bench |
 | Envelope overshoot after enable | under 20 % | 12.5 % | slow | schematic | osc bench |
-| Model against transistors | under 80 ppm | 48.6 ppm | typ | model and schematic | trim bench at typ |
-| Drift on the model (stretch) | within ±120 ppm | +1,146 ppm (not met) | typ | model | trim bench at typ |
+| Model against transistors | under 80 ppm | 135.8 ppm (not met), no value at slow | fast | model and schematic | trim bench |
+| Drift on the model (stretch) | within ±120 ppm | +1,146 ppm (not met) | typ | model | trim bench |
 | Logic bench, flow slack and violations | | not built | | | |
 
-The search returns code 0 at the typical corner, because the core's
-susceptance falls with temperature faster than the coupling can correct
-(doc/failures/core_conductance_ceiling.rst). At code 0 the two tanks are not
-coupled, so the drift is not trimmed and the quad bench gives no figure.
+The search returns code 0 at the typical corner and code 45 at the fast
+corner, because the core's susceptance falls with temperature faster than the
+coupling can correct (doc/failures/core_conductance_ceiling.rst). At the slow
+corner the core reaches no balance at 70 C, so the trim bench gives no figure
+there. At code 0 the two tanks are not coupled, so the drift is not trimmed
+and the quad bench gives no figure. The figures of the rows judged at every
+corner come from the run of `signoff run signoff/tnull_osc.toml` that preceded
+the last landing.
 
 The supply current at full scale and the current at 70 C are larger. The
 trim bench's block runs give a core current of 5.5 mA at 70 C at the typical
