@@ -57,9 +57,8 @@ corner, because the core's susceptance falls with temperature faster than the
 coupling can correct (doc/failures/core_conductance_ceiling.rst). At the slow
 corner the core reaches no balance at 70 C, so the trim bench gives no figure
 there. At code 0 the two tanks are not coupled, so the drift is not trimmed
-and the quad bench gives no figure. The figures of the rows judged at every
-corner come from the run of `signoff run signoff/tnull_osc.toml` that preceded
-the last landing.
+and the quad bench gives no figure. The trim figures come from a whole run of
+`signoff run signoff/tnull_osc.toml`.
 
 The supply current at full scale and the current at 70 C are larger. The
 trim bench's block runs give a core current of 5.5 mA at 70 C at the typical
