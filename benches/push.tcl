@@ -13,14 +13,9 @@ blocks::say "corner [blocks::setting corner]: process $::env(SIGNOFF_PROCESS), v
 report::require_cells {tnull_tank tnull_core tnull_aac tnull_bias}
 
 # block runs and the search at the nominal supply
-if {[catch {blocks::characterize {27 37} {0 32 63}} params]} {
-    report::fail "block runs: $params"
-    report::finish
-}
-blocks::write_params $params
-report::source "production search on the first-cut Tcl tank model, fed by block runs at [blocks::setting vdd] V"
-set code [dict get [search::run [list model::frequency $params] 0 blocks::say] code]
-report::figure code $code %d
+set params [report::block_runs {27 37} {0 32 63}]
+set code [report::searched_code $params \
+    "production search on the first-cut Tcl tank model, fed by block runs at [blocks::setting vdd] V"]
 
 # block runs at each supply for the points' starting state
 set entries {}

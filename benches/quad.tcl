@@ -20,14 +20,9 @@ report::require_cells {tnull_tank tnull_core tnull_aac tnull_bias}
 # A looser balance and the transient's step are enough to pick the sample's
 # code, and keep the sample within its share of the run.
 set blocks::step $step
-if {[catch {blocks::characterize [list $room 37] {0 32 63} "" {loss 2e-3 amplitude 0.02 far 1.0}} params]} {
-    report::fail "block runs: $params"
-    report::finish
-}
-blocks::write_params $params
-report::source "production search on the first-cut Tcl tank model, fed by this sample's block runs"
-set code [dict get [search::run [list model::frequency $params] 0 blocks::say] code]
-report::figure code $code %d
+set params [report::block_runs [list $room 37] {0 32 63} "" {loss 2e-3 amplitude 0.02 far 1.0}]
+set code [report::searched_code $params \
+    "production search on the first-cut Tcl tank model, fed by this sample's block runs"]
 
 # one transient of the whole circuit
 report::source "schematic transistors of the whole circuit (tnull_osc) at code $code and $room C,\

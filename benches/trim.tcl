@@ -32,11 +32,7 @@ if {!$blocks::loop_ready} {
 }
 
 # block runs
-if {[catch {blocks::characterize $block_temperatures $codes} params]} {
-    report::fail "block runs: $params"
-    report::finish
-}
-blocks::write_params $params
+set params [report::block_runs $block_temperatures $codes]
 if {$blocks::loop_ready} {
     blocks::say "block runs of the schematic cells at this corner (core with the amplitude loop and the top's wire loads):"
 } else {
@@ -56,10 +52,7 @@ foreach code $codes {
 }
 
 # production search on the model
-report::source "first-cut Tcl tank model fed by the block runs above"
-set result [search::run [list model::frequency $params] 0 blocks::say]
-set code [dict get $result code]
-report::figure code $code %d
+set code [report::searched_code $params "first-cut Tcl tank model fed by the block runs above"]
 
 # model sweep from 0 to 70 C
 set model_drift [model::drift $params $code $sweep]

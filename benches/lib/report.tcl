@@ -57,6 +57,24 @@ proc report::require_cells {cells} {
     }
 }
 
+# Run the block runs, or stop the bench if they fail
+proc report::block_runs {args} {
+    if {[catch {blocks::characterize {*}$args} params]} {
+        report::fail "block runs: $params"
+        report::finish
+    }
+    blocks::write_params $params
+    return $params
+}
+
+# Run the production search on the model and print its code
+proc report::searched_code {params description} {
+    report::source $description
+    set code [dict get [search::run [list model::frequency $params] 0 blocks::say] code]
+    report::figure code $code %d
+    return $code
+}
+
 proc report::finish {} {
     variable failures
     variable missing
