@@ -1,48 +1,67 @@
 * TNULL core
 * One unit is one finger of each device on each side of a stage. The core stages
-* have 315 units and coupling bit k has 2^(k+1), so full scale is 126/315 = 0.4.
+* have 157 units and coupling bit k has 2^k, so full scale is 63/157 = 0.401.
 
 * one degenerated stage with a split tail
-.subckt tnull_core_stage dp dn gp gn vtail sw vss units=2 rl=123.76u rw=0.5u
-* pair fingers 0.15/0.13 um, 3 uA each at 0.95 mA in the core stage
+.subckt tnull_core_stage dp dn gp gn gate vss units=1 rl=61.50u rw=0.5u
+* pair fingers 0.15/0.13 um, the smallest finger, so that bit 0 is one unit
 xpp dp gp sp vss sg13_lv_nmos w={units*0.15u} l=0.13u ng={units}
 xpn dn gn sn vss sg13_lv_nmos w={units*0.15u} l=0.13u ng={units}
-* degeneration, 126 kohm/units, keeps the stage linear at 0.4 V differential peak
+* degeneration, 31.4 kohm/units, 200 ohm in the core stage, keeps the stage linear at 0.4 V
+* A larger resistor brings the stage near its ceiling of 2/R, where its phase follows the bias.
 xrd sp sn vss rppd w={rw} l={rl}
-* tail fingers 0.15/1 um, long for matching of the coupling ratio
-xtp sp vtail tail vss sg13_lv_nmos w={units*0.15u} l=1u ng={units}
-xtn sn vtail tail vss sg13_lv_nmos w={units*0.15u} l=1u ng={units}
-* shared series switch, fingers 0.3/0.13 um for both sides, about 25 mV drop
-xsw tail sw vss vss sg13_lv_nmos w={units*0.6u} l=0.13u ng={2*units}
+* tail fingers 0.3/1 um, narrow to keep the split sources light, long for matching
+xtp sp gate vss vss sg13_lv_nmos w={units*0.3u} l=1u ng={units}
+xtn sn gate vss vss sg13_lv_nmos w={units*0.3u} l=1u ng={units}
 .ends tnull_core_stage
 
+* tail gate switch of one coupling bit
+* The gate line sees vtail while the bit is set and vss while it is clear, so
+* that no switch sits in series with a tail. The inverter runs from en.
+.subckt tnull_core_switch bit gate vtail en vss
+xinvp bitb bit en en sg13_lv_pmos w=0.3u l=0.13u
+xinvn bitb bit vss vss sg13_lv_nmos w=0.15u l=0.13u
+* transmission gate, because an NMOS alone nears its threshold at vtail = 0.65 V on the slow corner
+xpassn vtail bit gate vss sg13_lv_nmos w=1u l=0.13u
+xpassp vtail bitb gate en sg13_lv_pmos w=1u l=0.13u
+xpull gate bitb vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends tnull_core_switch
+
 * coupling array of six binary-weighted stages
-.subckt tnull_core_array dp dn gp gn vtail b0 b1 b2 b3 b4 b5 vss
-* degeneration lengths at w = 0.5 um give 126 kohm/units with the kit's head resistance
-x0 dp dn gp gn vtail b0 vss tnull_core_stage units=2 rl=123.76u
-x1 dp dn gp gn vtail b1 vss tnull_core_stage units=4 rl=61.75u
-x2 dp dn gp gn vtail b2 vss tnull_core_stage units=8 rl=30.73u
-x3 dp dn gp gn vtail b3 vss tnull_core_stage units=16 rl=15.23u
-x4 dp dn gp gn vtail b4 vss tnull_core_stage units=32 rl=7.477u
-x5 dp dn gp gn vtail b5 vss tnull_core_stage units=64 rl=3.601u
+.subckt tnull_core_array dp dn gp gn g0 g1 g2 g3 g4 g5 vss
+* degeneration lengths at w = 0.5 um, with the kit's head resistance of 39 ohm um at each end
+x0 dp dn gp gn g0 vss tnull_core_stage units=1 rl=61.50u
+x1 dp dn gp gn g1 vss tnull_core_stage units=2 rl=30.60u
+x2 dp dn gp gn g2 vss tnull_core_stage units=4 rl=15.15u
+x3 dp dn gp gn g3 vss tnull_core_stage units=8 rl=7.419u
+x4 dp dn gp gn g4 vss tnull_core_stage units=16 rl=3.556u
+x5 dp dn gp gn g5 vss tnull_core_stage units=32 rl=1.625u
 .ends tnull_core_array
 
 .subckt tnull_core ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss
 
-* cross-coupled pairs, 0.95 mA a side at the regulated amplitude
-xcorei ip in in ip vtail en vss tnull_core_stage units=315 rl=5.962u rw=4u
-xcoreq qp qn qn qp vtail en vss tnull_core_stage units=315 rl=5.962u rw=4u
+* cross-coupled pairs, about 0.6 mA a side at the regulated amplitude
+xcorei ip in in ip vtail vss tnull_core_stage units=157 rl=2.843u rw=4u
+xcoreq qp qn qn qp vtail vss tnull_core_stage units=157 rl=2.843u rw=4u
 
 * coupling gate resistors
-* about 25 degrees of lag with the array's gate capacitance near mid-scale, which
-* gives the wanted mode (Q leads I) about 20 % more loop gain than the other
-xrbp qn gbp vss rppd w=1u l=5u
-xrbn qp gbn vss rppd w=1u l=5u
-xrdp ip gdp vss rppd w=1u l=5u
-xrdn in gdn vss rppd w=1u l=5u
+* 600 ohm lags the coupling by about 10 degrees with the array's gate capacitance,
+* which favours the wanted mode (Q leads I) and keeps the null near mid-scale
+xrbp qn gbp vss rppd w=1u l=2.055u
+xrbn qp gbn vss rppd w=1u l=2.055u
+xrdp ip gdp vss rppd w=1u l=2.055u
+xrdn in gdn vss rppd w=1u l=2.055u
+
+* bit switches, shared by both arrays
+xs0 b0 g0 vtail en vss tnull_core_switch
+xs1 b1 g1 vtail en vss tnull_core_switch
+xs2 b2 g2 vtail en vss tnull_core_switch
+xs3 b3 g3 vtail en vss tnull_core_switch
+xs4 b4 g4 vtail en vss tnull_core_switch
+xs5 b5 g5 vtail en vss tnull_core_switch
 
 * cell b, Q into I, same sense
-xcellb ip in gbp gbn vtail b0 b1 b2 b3 b4 b5 vss tnull_core_array
+xcellb ip in gbp gbn g0 g1 g2 g3 g4 g5 vss tnull_core_array
 * cell d, I into Q, inverted
-xcelld qp qn gdp gdn vtail b0 b1 b2 b3 b4 b5 vss tnull_core_array
+xcelld qp qn gdp gdn g0 g1 g2 g3 g4 g5 vss tnull_core_array
 .ends tnull_core
