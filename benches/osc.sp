@@ -58,6 +58,11 @@ bkq qp qn i = {kick}*(time < 15n ? cos(2*pi*2.4e9*time - pi/2) : 0)
 xnoise np nn vdd 0 tnull_tank
 inz np nn dc 0 ac 1
 
+* copy of one side of the core tail, for its saturation voltage at the regulated vtail
+xtailcopy copyd copyg 0 0 sg13_lv_nmos w=47.1u l=1u ng=157
+vcopyd copyd 0 0.3
+vcopyg copyg 0 0
+
 .control
 
 * size the tank noise from its thermal noise at 2.4 GHz
@@ -73,7 +78,7 @@ alterparam inoise = $&sigma
 
 * run from enable
 reset
-save v(ip) v(in) v(qp) v(qn) i(vdd) v(xosc.vtail) v(xosc.xcore.xcorei.sp) v(xosc.xcore.xcorei.tail)
+save v(ip) v(in) v(qp) v(qn) i(vdd) v(xosc.vtail) v(xosc.xcore.xcorei.sp)
 tran 20p 3.02u 0 20p
 let steps1 = length(time)
 set steps_enable = $&steps1
@@ -150,14 +155,18 @@ meas tran isup avg supply from=2.92u to=3.02u
 let idd_ma = 1e3*isup
 echo "idd_ma = $&idd_ma"
 
-* lowest drain-source voltage of the core tail
-let tailvds = v(xosc.xcore.xcorei.sp) - v(xosc.xcore.xcorei.tail)
-meas tran vdsmin min tailvds from=2.92u to=3.02u
+* regulated tail voltage
+meas tran vtail_end avg v(xosc.vtail) from=2.92u to=3.02u
+let vtail_v = vtail_end
+echo "vtail_v = $&vtail_v"
+
+* lowest drain-source voltage of the core tail, and its margin over the
+* saturation voltage that the kit's model gives at the regulated vtail
+meas tran vdsmin min v(xosc.xcore.xcorei.sp) from=2.92u to=3.02u
 let tail_vds_min_mv = 1e3*vdsmin
 echo "tail_vds_min_mv = $&tail_vds_min_mv"
-
-* regulated tail voltage for the wrong-mode start
-meas tran vtail_end avg v(xosc.vtail) from=2.92u to=3.02u
+set vdsmin_value = $&vdsmin
+set vtail_value = $&vtail_end
 
 * run from a forced wrong mode
 alterparam kick = 0.3m
@@ -183,5 +192,12 @@ echo "phase_deg = $&phase_deg"
 
 let steps = $steps_enable + steps2
 echo "steps = $&steps"
+
+* saturation voltage of the tail copy at the regulated vtail
+alter vcopyg dc = $vtail_value
+op
+let tail_vdss = @n.xtailcopy.nsg13_lv_nmos[vdss]
+let tail_margin_mv = 1e3*($vdsmin_value - tail_vdss)
+echo "tail_margin_mv = $&tail_margin_mv"
 .endc
 .end

@@ -45,8 +45,14 @@ foreach {label - - supply} $entries {
     blocks::say [format "point at %s V: stopped at %.0f ns, amplitude I %.4f V Q %.4f V, vtail %.4f V, supply %.3f mA" \
         $supply [expr {1e9 * [dict get $point stop]}] [dict get $point amplitude_i] [dict get $point amplitude_q] \
         [dict get $point vtail] [expr {1e3 * [dict get $point supply_current]}]]
+    blocks::say [format "point at %s V: amplitude still to settle %.2e V, times %.2f ppm for each percent, bounds\
+        the frequency within %.3f ppm" $supply [dict get $point remaining] [dict get $entry start sensitivity] \
+        [dict get $point bound]]
     if {abs([dict get $point residual]) >= $points::settled_ppm} {
         report::fail "point at $supply V did not settle within $points::settled_ppm ppm"
+    }
+    if {abs([dict get $point bound]) >= $points::settled_ppm} {
+        report::fail "point at $supply V: the amplitude still to settle leaves up to [format %.2f [dict get $point bound]] ppm"
     }
 }
 

@@ -10,15 +10,17 @@ set lock_deg 0.5
 
 blocks::setup quad
 blocks::say "corner [blocks::setting corner], seed [blocks::setting seed]"
-blocks::say "the block runs and the transient are other netlists, so they draw other mismatch numbers;\
-    the sample is trimmed by its own block runs as a part would be"
 
 # check the cells
 report::require_cells {tnull_tank tnull_core tnull_aac tnull_bias}
 
 # block runs of this sample and its search
-# A looser balance and the transient's step are enough to pick the sample's
-# code, and keep the sample within its share of the run.
+# Every block run places all the cells of the top in its order, so that it
+# draws the same mismatch numbers as the transient, and the sample is trimmed
+# on its own mismatch as a part would be. A looser balance and the
+# transient's step are enough to pick the sample's code, and keep the sample
+# within its share of the run.
+set blocks::same_draws 1
 set blocks::step $step
 set params [report::block_runs [list $room 37] {0 32 63} "" {loss 2e-3 amplitude 0.02 far 1.0}]
 set code [report::searched_code $params \
@@ -48,6 +50,25 @@ if {[dict exists $entry error]} {
     if {abs($drift) > $lock_deg} {
         report::fail "the tanks are not locked in quadrature at code $code"
     }
+}
+
+# compare one mismatch draw of the block runs with the transient's
+set draws {}
+foreach log [list [lindex [lsort [glob -nocomplain [blocks::path core_c*_t${room}_*.log]]] 0] [blocks::path point_transient.log]] {
+    set value ""
+    if {$log ne "" && [file readable $log]} {
+        set handle [open $log r]
+        regexp {tail_delvto = (\S+)} [read $handle] -> value
+        close $handle
+    }
+    lappend draws $value
+}
+lassign $draws block transient
+blocks::say "threshold shift of the core I tail (xcorei.xtp): block run $block V, transient $transient V"
+if {![measure::finite $block] || ![measure::finite $transient]} {
+    report::fail "the core tail's threshold shift was not found in a block run and in the transient"
+} elseif {$block != $transient} {
+    report::fail "the block runs and the transient drew other mismatch numbers"
 }
 
 report::finish

@@ -54,6 +54,11 @@ foreach code $codes {
 # production search on the model
 set code [report::searched_code $params "first-cut Tcl tank model fed by the block runs above"]
 
+# block runs at the searched code
+# They join the model's samples, so the sweep and the points below start from
+# the searched code's own runs.
+set params [report::code_table $params $code]
+
 # model sweep from 0 to 70 C
 set model_drift [model::drift $params $code $sweep]
 blocks::say "model drift at code $code: [join [lmap t $sweep d $model_drift {format "%d C %+.1f" $t $d}] {, }] ppm"
@@ -73,7 +78,7 @@ foreach t $point_temperatures {
 }
 set outcome [points::run_set $code $entries {}]
 
-# frequencies, settling and drift
+# frequencies, settling, amplitude and drift
 set frequencies {}
 foreach t $point_temperatures {
     set entry [dict get $outcome ${t}c]
@@ -82,15 +87,33 @@ foreach t $point_temperatures {
         continue
     }
     set point [dict get $entry result]
+    set start [dict get $entry start]
     dict set frequencies $t [dict get $point frequency]
+    set plane [blocks::regulated [dict get $start plane] [dict get $point vtail]]
     report::figure point_${t}c_freq_ghz [expr {[dict get $point frequency] / 1e9}] %.9f
     report::figure point_${t}c_residual_ppm [dict get $point residual] %.3f
+    report::figure point_${t}c_amplitude_bound_ppm [dict get $point bound] %.3f
+    report::figure point_${t}c_plane_error_pct [expr {100 * ([dict get $point amplitude_i] / $plane - 1)}] %.3f
     report::figure point_${t}c_steps [dict get $point steps] %d
-    blocks::say [format "point at %d C: stopped at %.0f ns, amplitude I %.4f V Q %.4f V, phase %.2f deg, vtail %.4f V, supply %.3f mA" \
-        $t [expr {1e9 * [dict get $point stop]}] [dict get $point amplitude_i] [dict get $point amplitude_q] \
+    blocks::say [format "point at %d C: stopped at %.0f ns, amplitude I %.4f V Q %.4f V against %.4f V on the block runs'\
+        plane, phase %.2f deg, vtail %.4f V, supply %.3f mA" \
+        $t [expr {1e9 * [dict get $point stop]}] [dict get $point amplitude_i] [dict get $point amplitude_q] $plane \
         [dict get $point phase] [dict get $point vtail] [expr {1e3 * [dict get $point supply_current]}]]
+    blocks::say [format "point at %d C: amplitude still to settle %.2e V, times %.2f ppm for each percent, bounds\
+        the frequency within %.3f ppm" $t [dict get $point remaining] [dict get $start sensitivity] [dict get $point bound]]
     if {abs([dict get $point residual]) >= $points::settled_ppm} {
         report::fail "point at $t C did not settle within $points::settled_ppm ppm by [format %.0f [expr {1e9 * $points::limit}]] ns"
+    }
+    if {abs([dict get $point bound]) >= $points::settled_ppm} {
+        report::fail "point at $t C: the amplitude still to settle leaves up to [format %.2f [dict get $point bound]] ppm"
+    }
+
+    # tail margin
+    if {[dict get $start tail_vdss] eq ""} {
+        report::fail "point at $t C: no saturation voltage of the core tail in the block run's log"
+    } else {
+        set margin [expr {1e3 * ([dict get $point tail_drain_min] - [dict get $start tail_vdss])}]
+        report::figure point_${t}c_tail_margin_mv $margin %.1f
     }
 }
 if {[dict size $frequencies] == [llength $point_temperatures]} {

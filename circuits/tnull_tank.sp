@@ -10,7 +10,7 @@ rn lossn n 3.77 topmetal2
 .model topmetal2 r tc1=3.8e-3 tnom=27
 
 * single-ended MIMs, four times the area of one differential MIM for half the mismatch
-* 1.58 pF each, the rest of the 1.78 pF node capacitance comes from devices and wires
-xcp p vss cap_cmim w=32.5u l=32.5u
-xcn n vss cap_cmim w=32.5u l=32.5u
+* 1.68 pF each, which puts code 32 at 2.40 GHz with the core, detector and wire loads
+xcp p vss cap_cmim w=33.4u l=33.4u
+xcn n vss cap_cmim w=33.4u l=33.4u
 .ends tnull_tank

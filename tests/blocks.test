@@ -41,24 +41,27 @@ proc core_record {path f amplitude g b third second dc} {
         set iid [expr {$amplitude * ($g * $s + $b * $c) + $third * sin(3 * $w * $t)}]
         set iqd [expr {$amplitude * ($g * $c - $b * $s) + $third * cos(3 * $w * $t)}]
         set common [expr {$dc + $second * cos(2 * $w * $t)}]
+        set drain [expr {0.45 + 0.05 * cos(2 * $w * $t)}]
         lappend rows [list $t [expr {1.2 + $vid / 2}] $t [expr {1.2 - $vid / 2}] \
             $t [expr {1.2 + $vqd / 2}] $t [expr {1.2 - $vqd / 2}] \
             $t [expr {-($iid + $common)}] $t [expr {-(-$iid + $common)}] \
-            $t [expr {-($iqd + $common)}] $t [expr {-(-$iqd + $common)}]]
+            $t [expr {-($iqd + $common)}] $t [expr {-(-$iqd + $common)}] $t $drain]
     }
     write_rows $path $rows
 }
 
 # Whole-circuit record whose frequency steps up by a ratio at 160 ns
-proc point_record {path f ratio phase} {
+# The amplitude settles by a factor e every 20 ns, from a step given at 0.
+proc point_record {path f ratio phase {step_amplitude 0.0}} {
     set rows {}
     set angle 0.0
     set step 10e-12
     for {set k 0} {$k <= 20000} {incr k} {
         set t [expr {$k * $step}]
         set frequency [expr {$t < 160e-9 ? $f : $f * $ratio}]
-        lappend rows [list $t [expr {0.4 * sin($angle)}] $t [expr {0.4 * sin($angle + $phase * $::pi / 180)}] \
-            $t 0.52 $t 0.36 $t -3e-3]
+        set a [expr {0.4 + $step_amplitude * exp(-$t / 20e-9)}]
+        lappend rows [list $t [expr {$a * sin($angle)}] $t [expr {$a * sin($angle + $phase * $::pi / 180)}] \
+            $t 0.52 $t 0.36 $t -3e-3 $t [expr {0.4 + 0.03 * cos(2 * $angle)}]]
         set angle [expr {$angle + 2 * $::pi * $frequency * $step}]
     }
     write_rows $path $rows
@@ -108,6 +111,18 @@ test loads-1 {wire loads of the top, continuation joined, other cells left out} 
     blocks::top_loads [file join $cases top_osc.sp]
 } -result {{xwip ip vss cparasitic c=20f} {xwtail vtail vss cparasitic c=30f  w=1u}}
 
+test instances-1 {live cells only, in the top's order} -body {
+    set blocks::same_draws 0
+    blocks::instances {xaac top xtanki {p n centre ground}} [file join $cases top_osc.sp]
+} -result {{xtanki p n centre ground tnull_tank} {xaac ip in qp qn vtail nbias en vdd vss tnull_aac}}
+
+test instances-2 {with the same draws every other cell is placed at ground} -body {
+    set blocks::same_draws 1
+    set result [blocks::instances {xcore top} [file join $cases top_osc.sp]]
+    set blocks::same_draws 0
+    set result
+} -result {{xtanki 0 0 0 0 tnull_tank} {xtankq 0 0 0 0 tnull_tank} {xcore ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss tnull_core} {xaac 0 0 0 0 0 0 0 0 0 tnull_aac} {xbias 0 0 0 0 0 tnull_bias}}
+
 test core-1 {admittance into the core with its signs} -body {
     set record [file join $scratch core.txt]
     core_record $record 2.4e9 0.4 -1.3e-3 9.6e-4 0 0 0
@@ -128,7 +143,26 @@ test core-3 {a record with a missing column fails} -body {
     set record [file join $scratch short.txt]
     write_rows $record {{0 1 0 1} {1e-12 1 1e-12 1}}
     blocks::core_result $record 2.4e9
-} -returnCodes error -match glob -result {*expected 16*}
+} -returnCodes error -match glob -result {*expected 18*}
+
+test core-4 {lowest tail drain voltage and the saturation voltage from the log} -body {
+    set record [file join $scratch core.txt]
+    core_record $record 2.4e9 0.4 -1.3e-3 9.6e-4 0 0 0
+    set handle [open [file join $scratch core.log] w]
+    puts $handle "tail_vdss = 3.021715e-01\nrun_complete"
+    close $handle
+    set result [blocks::core_result $record 2.4e9]
+    list [format %.4f [dict get $result tail_drain_min]] [dict get $result tail_vdss]
+} -result {0.4000 3.021715e-01}
+
+test core-5 {a log without the saturation voltage leaves it empty} -body {
+    set record [file join $scratch core.txt]
+    core_record $record 2.4e9 0.4 -1.3e-3 9.6e-4 0 0 0
+    set handle [open [file join $scratch core.log] w]
+    puts $handle "tail_vdss = nan\nrun_complete"
+    close $handle
+    dict get [blocks::core_result $record 2.4e9] tail_vdss
+} -result {}
 
 test plane-1 {regulated amplitude on the loop's plane} -body {
     set plane [dict create amplitude 0.4 vtail 0.48 current 1e-7 per_amplitude -6e-6 per_vtail -8e-7]
@@ -175,6 +209,27 @@ test point-2 {Q lagging I reads a negative phase} -body {
     close $handle
     format %.2f [dict get [points::evaluate $name 2.4e9] phase]
 } -result -90.00
+
+test point-4 {amplitude still to settle and its frequency bound} -body {
+    set name point_settling
+    point_record [blocks::path $name.txt] 2.4e9 1.0 90 0.04
+    set handle [open [blocks::path $name.log] w]
+    puts $handle "settle_check 1.8E-07 0.1 0.1\nsettle_check 2E-07 0.1 0.1\nsteps_run = 20001\nrun_complete"
+    close $handle
+    set result [points::evaluate $name 2.4e9 1 10.0]
+    set expected [expr {0.02 * (exp(-8.0) - exp(-10.0))}]
+    list [expr {abs([dict get $result remaining] / $expected - 1) < 0.1}] \
+        [expr {abs([dict get $result bound] / (10.0 * 100 * $expected / 0.4) - 1) < 0.1}] \
+        [format %.3f [dict get $result tail_drain_min]]
+} -result {1 1 0.370}
+
+test extrapolate-1 {a shrinking step is summed as a geometric series} -body {
+    format %.6f [points::extrapolate 0.40 0.41 0.415]
+} -result 0.005000
+
+test extrapolate-2 {a growing or turning step counts ten times} -body {
+    list [format %.4f [points::extrapolate 0.40 0.401 0.403]] [format %.4f [points::extrapolate 0.40 0.41 0.405]]
+} -result {0.0200 0.0500}
 
 test point-3 {a log without a settling check fails} -body {
     set name point_test

@@ -17,13 +17,16 @@ namespace eval blocks {
     variable iterations 8
     variable core_settle_cycles 2
     variable core_cycles 3
-    # The hold node and the OTA creep to their levels with a time constant of
-    # about 6 ns, so the loop's runs settle for 30 ns before they are read.
-    variable aac_settle 30e-9
+    # The hold node settles within a few ns, but the OTA's mirror and source
+    # nodes, at 0.18 uA a side, take about 18 ns for each factor of e. The
+    # loop's runs therefore settle for 120 ns before they are read.
+    variable aac_settle 120e-9
     variable aac_cycles 6
     variable ibias 10e-6
     variable fixed_amplitude 0.4
     variable loop_ready 1
+    variable same_draws 0
+    variable residuals {}
 }
 
 proc blocks::say {message} {
@@ -104,12 +107,9 @@ proc blocks::netlist_cells {} {
     return $result
 }
 
-# Wire loads of the top level
-# Every element of tnull_osc that is not one of the cells is an estimated
-# load between them, so it is copied into the driven block runs.
-proc blocks::top_loads {{path ""}} {
+# Lines of the top level, continuations joined
+proc blocks::top_lines {{path ""}} {
     variable root
-    variable cells
     if {$path eq ""} {
         set path [file join $root circuits tnull_osc.sp]
     }
@@ -140,14 +140,59 @@ proc blocks::top_loads {{path ""}} {
             set inside 0
         }
         if {!$inside || $first eq "" || [string index $first 0] in {* .}} continue
-        set model ""
-        foreach word $words {
-            if {[string first = $word] < 0} {
-                set model $word
-            }
-        }
-        if {$model in $cells} continue
         lappend result $line
+    }
+    return $result
+}
+
+# Model or subcircuit name of an instance line
+proc blocks::line_model {line} {
+    set model ""
+    foreach word [regexp -all -inline {\S+} $line] {
+        if {[string first = $word] < 0} {
+            set model $word
+        }
+    }
+    return $model
+}
+
+# Wire loads of the top level
+# Every element of tnull_osc that is not one of the cells is an estimated
+# load between them, so it is copied into the driven block runs.
+proc blocks::top_loads {{path ""}} {
+    variable cells
+    set result {}
+    foreach line [top_lines $path] {
+        if {[line_model $line] ni $cells} {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# Cell instances of the block runs, in the order of the top level
+# The live instances are given with their nodes, or with "top" for the top's
+# own. With same_draws set, every other cell of the top is placed too, with
+# each port at ground, so that a mismatch sample draws the same numbers in a
+# block run as in the whole circuit.
+proc blocks::instances {live {path ""}} {
+    variable cells
+    variable same_draws
+    set result {}
+    foreach line [top_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set cell [line_model $line]
+        if {$cell ni $cells} continue
+        set name [lindex $words 0]
+        set nodes [lrange $words 1 end-1]
+        if {[dict exists $live $name]} {
+            if {[dict get $live $name] ne "top"} {
+                set nodes [dict get $live $name]
+            }
+            lappend result "$name [join $nodes] $cell"
+        } elseif {$same_draws} {
+            lappend result "$name [join [lrepeat [llength $nodes] 0]] $cell"
+        }
     }
     return $result
 }
@@ -296,8 +341,9 @@ proc blocks::tank {temperatures {supply ""}} {
         "vcentre centre 0 {supply}" \
         "vground ground 0 0" \
         "vp p 0 dc {supply} ac 1" \
-        "vn n 0 {supply}" \
-        "xtank p n centre ground tnull_tank" \
+        "vn n 0 {supply}"
+    lappend lines {*}[instances {xtanki {p n centre ground}}]
+    lappend lines \
         ".control" \
         "set num_threads=1"
     foreach t $temperatures {
@@ -350,11 +396,10 @@ proc blocks::drive_deck {name kind run} {
         "vqp qp 0 sin({supply} [expr {$amplitude / 2.0}] $frequency 0 0 90)" \
         "vqn qn 0 sin({supply} [expr {-$amplitude / 2.0}] $frequency 0 0 90)" \
         "vtl vtail 0 [dict get $run vtail]"
+    set live {}
     if {$loop_ready} {
-        lappend lines \
-            "iib vdd ibias $ibias" \
-            "xaac ip in qp qn vtail nbias en vdd vss tnull_aac" \
-            "xbias ibias en nbias vdd vss tnull_bias"
+        lappend lines "iib vdd ibias $ibias"
+        lappend live xaac top xbias top
     }
     if {$kind eq "core"} {
         set code [dict get $run code]
@@ -362,17 +407,29 @@ proc blocks::drive_deck {name kind run} {
             set level [expr {($code >> $bit) & 1 ? "{supply}" : 0}]
             lappend lines "vb$bit b$bit 0 $level"
         }
-        lappend lines "xcore ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss tnull_core"
+        lappend live xcore top
+    }
+    lappend lines {*}[instances $live]
+    if {$kind eq "core"} {
         lappend lines {*}[top_loads]
         set stop [expr {($core_settle_cycles + $core_cycles) / $frequency}]
-        set saves "v(ip) v(in) v(qp) v(qn) i(vip) i(vin) i(vqp) i(vqn)"
+        set saves "v(ip) v(in) v(qp) v(qn) i(vip) i(vin) i(vqp) i(vqn) v(xcore.xcorei.sp)"
     } else {
         set stop [expr {$aac_settle + $aac_cycles / $frequency}]
         set saves "i(vtl) v(xaac.hold)"
     }
     lappend lines ".control" \
         "set num_threads=1" \
-        "option temp=[dict get $run temperature]" \
+        "option temp=[dict get $run temperature]"
+    if {$kind eq "core"} {
+        # read the core tail's saturation voltage at this vtail from the kit's model
+        lappend lines "op" \
+            "let tail_vdss = @n.xcore.xcorei.xtp.nsg13_lv_nmos\[vdss\]" \
+            "echo tail_vdss = \$&tail_vdss" \
+            "let tail_delvto = @n.xcore.xcorei.xtp.nsg13_lv_nmos\[delvto\]" \
+            "echo tail_delvto = \$&tail_delvto"
+    }
+    lappend lines \
         "save $saves" \
         "tran $step $stop 0 $step" \
         "let steps = length(time)" \
@@ -389,8 +446,8 @@ proc blocks::drive_deck {name kind run} {
 # common mode.
 proc blocks::core_result {record frequency} {
     variable core_settle_cycles
-    set columns [measure::read_table $record 16]
-    lassign $columns t vip - vin - vqp - vqn - iip - iin - iqp - iqn
+    set columns [measure::read_table $record 18]
+    lassign $columns t vip - vin - vqp - vqn - iip - iin - iqp - iqn - tail_drain
     set start [expr {$core_settle_cycles / $frequency}]
     set result {}
     set sum_g 0.0
@@ -432,6 +489,26 @@ proc blocks::core_result {record frequency} {
     dict set result amplitude $sum_amplitude
     dict set result drive_phase [expr {fmod(($phase_q - $phase_i) * 180.0 / $model::pi + 540.0, 360.0) - 180.0}]
     dict set result supply_current [expr {-[measure::mean $t [lmap a $iip b $iin c $iqp d $iqn {expr {$a + $b + $c + $d}}] $frequency $start]}]
+
+    # tail margin, the drain's lowest voltage over the read cycles against the
+    # saturation voltage that the run's log gives
+    set lowest ""
+    foreach time $t v $tail_drain {
+        if {$time >= $start && ($lowest eq "" || $v < $lowest)} {
+            set lowest $v
+        }
+    }
+    dict set result tail_drain_min $lowest
+    dict set result tail_vdss ""
+    set log [file rootname $record].log
+    if {[file readable $log]} {
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        if {[regexp {tail_vdss = (\S+)} $text -> vdss] && [measure::finite $vdss]} {
+            dict set result tail_vdss $vdss
+        }
+    }
     return $result
 }
 
@@ -723,6 +800,64 @@ proc blocks::write_params {params} {
     close $handle
 }
 
+# Check the loop's plane at each balance and redo those that moved
+# The middle code is checked at every temperature, and another code only
+# where its vtail lies far from the middle's (15 mV unless the options say
+# otherwise), because the loop's output current bends away from a plane at
+# high vtail. Returns the balances, with those redone, and the checked planes.
+proc blocks::plane_checked {params runs second middle frequency supply options} {
+    variable residuals
+    set codes [lsort -integer -unique [lmap key [dict keys $runs] {lindex $key 0}]]
+    set temperatures [lsort -real -unique [lmap key [dict keys $runs] {lindex $key 1}]]
+    set points {}
+    foreach t $temperatures {
+        lappend points $t [lindex [dict get $second [list $middle $t]] 0]
+    }
+    set planes [check_planes [dict get $params plane] $points $frequency $supply "c${middle}_check"]
+    set own {}
+    foreach code $codes {
+        set far {}
+        foreach {t middle_vtail} $points {
+            set vtail [lindex [dict get $second [list $code $t]] 0]
+            if {$code != $middle && abs($vtail - $middle_vtail) > [dict get $options far]} {
+                lappend far $t $vtail
+            } else {
+                dict set own [list $code $t] [dict get $planes $t]
+            }
+        }
+        if {[llength $far]} {
+            set checked [check_planes $planes $far $frequency $supply "c${code}_check"]
+            foreach {t vtail} $far {
+                dict set own [list $code $t] [dict get $checked $t]
+            }
+        }
+    }
+
+    # redo the balances that lie off their checked plane
+    set again {}
+    set report {}
+    dict for {key plane} $own {
+        lassign [dict get $second $key] vtail - result
+        set residual [expr {[regulated $plane $vtail] / [dict get $result amplitude] - 1.0}]
+        lappend report [format "code %d %s C %+.2f %%" {*}$key [expr {100 * $residual}]]
+        if {abs($residual) > [dict get $options amplitude]} {
+            dict set again $key [dict merge [dict get $runs $key] [dict create plane $plane \
+                vtail_starts [list $vtail [expr {$vtail + 0.005 * $supply}]]]]
+        }
+    }
+    say "amplitude loop check, off the plane: [join $report {, }]"
+    if {[dict size $again]} {
+        set second [dict merge $second [balances $again $params [dict get $options loss]]]
+    }
+
+    # keep what is left off the plane after the redo
+    dict for {key plane} $own {
+        lassign [dict get $second $key] vtail - result
+        dict set residuals $key [expr {[regulated $plane $vtail] / [dict get $result amplitude] - 1.0}]
+    }
+    return [list $second $planes]
+}
+
 # Every block run the model needs
 # A first pass at 27 C finds each code's frequency on the model, to a coarse
 # balance. The second pass drives each code at that frequency at every
@@ -796,53 +931,12 @@ proc blocks::characterize {temperatures codes {supply ""} {options {}}} {
         }
     }
     set second [balances $runs $params [dict get $options loss]]
+    set middle_of_codes [lindex $codes [expr {[llength $codes] / 2}]]
 
-    # check the loop's plane at each balance and redo those that moved
-    # The middle code is checked at every temperature, and another code only
-    # where its vtail lies far from the middle's (15 mV unless the options say
-    # otherwise), because the loop's output current bends away from a plane at
-    # high vtail.
     if {$loop_ready} {
-        set middle [lindex $codes [expr {[llength $codes] / 2}]]
-        set points {}
-        foreach t $all_temperatures {
-            lappend points $t [lindex [dict get $second [list $middle $t]] 0]
-        }
-        set planes [check_planes [dict get $params plane] $points [dict get $drive $middle] $supply check]
+        lassign [plane_checked $params $runs $second $middle_of_codes [dict get $drive $middle_of_codes] $supply $options] \
+            second planes
         dict set params plane $planes
-        set own {}
-        foreach code $codes {
-            set far {}
-            foreach {t middle_vtail} $points {
-                set vtail [lindex [dict get $second [list $code $t]] 0]
-                if {$code != $middle && abs($vtail - $middle_vtail) > [dict get $options far]} {
-                    lappend far $t $vtail
-                } else {
-                    dict set own [list $code $t] [dict get $planes $t]
-                }
-            }
-            if {[llength $far]} {
-                set checked [check_planes $planes $far [dict get $drive $code] $supply "c${code}_check"]
-                foreach {t vtail} $far {
-                    dict set own [list $code $t] [dict get $checked $t]
-                }
-            }
-        }
-        set again {}
-        set report {}
-        dict for {key plane} $own {
-            lassign [dict get $second $key] vtail - result
-            set residual [expr {[regulated $plane $vtail] / [dict get $result amplitude] - 1.0}]
-            lappend report [format "code %d %s C %+.2f %%" {*}$key [expr {100 * $residual}]]
-            if {abs($residual) > [dict get $options amplitude]} {
-                dict set again $key [dict merge [dict get $runs $key] [dict create plane $plane \
-                    vtail_starts [list $vtail [expr {$vtail + 0.005 * $supply}]]]]
-            }
-        }
-        say "amplitude loop check, off the plane: [join $report {, }]"
-        if {[dict size $again]} {
-            set second [dict merge $second [balances $again $params [dict get $options loss]]]
-        }
     }
 
     # assemble
@@ -852,13 +946,56 @@ proc blocks::characterize {temperatures codes {supply ""} {options {}}} {
             dict set balanced $code [dict get $second [list $code $t]]
         }
         dict for {code entry} [core_entries $balanced $drive] {
-            dict set params core $code $t $entry
+            dict set params core $code $t [with_residual $entry $code $t]
         }
     }
     if {$loop_ready} {
         foreach t $all_temperatures {
             dict set params hold $t [dict get $params plane $t hold]
         }
+    }
+    return $params
+}
+
+# Add the loop's plane check to a core entry, where it was made
+proc blocks::with_residual {entry code temperature} {
+    variable residuals
+    set key [list $code $temperature]
+    dict set entry plane_residual [expr {[dict exists $residuals $key] ? [dict get $residuals $key] : ""}]
+    return $entry
+}
+
+# Block runs of one more code at every temperature of the model
+# Each temperature is driven at the model's frequency for the code, balanced
+# under the loop and checked against the loop's plane, and the entries join
+# the model's samples.
+proc blocks::at_code {params code {options {}}} {
+    variable tolerance_amplitude
+    variable tolerance_loss
+    variable loop_ready
+    set options [dict merge [dict create loss $tolerance_loss amplitude $tolerance_amplitude far 0.015] $options]
+    set supply [dict get $params supply]
+    set lowest [lindex [model::sorted_keys [dict get $params core]] 0]
+    set temperatures [model::sorted_keys [dict get $params core $lowest]]
+    set runs {}
+    set drive {}
+    foreach t $temperatures {
+        dict set drive $t [model::frequency $params $code $t]
+        set vtail [dict get [model::core_at $params $code $t] vtail]
+        dict set runs [list $code $t] [dict create supply $supply temperature $t code $code \
+            frequency [dict get $drive $t] vtail_starts [list $vtail [expr {$vtail + 0.005 * $supply}]]]
+    }
+    set balanced [balances $runs $params [dict get $options loss]]
+    if {$loop_ready} {
+        lassign [plane_checked $params $runs $balanced $code [dict get $drive 27] $supply $options] balanced -
+    }
+    foreach t $temperatures {
+        lassign [dict get $balanced [list $code $t]] vtail - core slope
+        set omega [expr {2 * $model::pi * [dict get $drive $t]}]
+        set c_devices [dict get $params core $lowest $t capacitance]
+        set entry [dict merge $core [dict create vtail $vtail loss_per_vtail $slope drive [dict get $drive $t] \
+            capacitance $c_devices coupling [expr {[dict get $core b] - $omega * $c_devices}]]]
+        dict set params core $code $t [with_residual $entry $code $t]
     }
     return $params
 }

@@ -95,11 +95,46 @@ proc points::start {params code temperature supply integration label {rounds 2}}
         set plane [dict get $planes $temperature]
         set run [dict create supply $supply temperature $temperature code $code frequency $frequency \
             loss $loss vtail_starts [list $vtail [expr {$vtail + 0.005 * $supply}]]]
-        set vtail [lindex [dict get [blocks::balances [dict create $key $run] $params] $key] 0]
+        lassign [dict get [blocks::balances [dict create $key $run] $params] $key] vtail - balance
     }
     set amplitude [blocks::regulated $plane $vtail]
-    return [dict create frequency $frequency amplitude $amplitude vtail $vtail \
+    set tail_vdss [expr {$rounds > 0 ? [dict get $balance tail_vdss] : ""}]
+    return [dict create frequency $frequency amplitude $amplitude vtail $vtail plane $plane tail_vdss $tail_vdss \
         hold [dict get $plane hold] charge [expr {$amplitude * $capacitance}]]
+}
+
+# Frequency's sensitivity to amplitude, in ppm for each percent
+# Two block runs drive the core at the point's vtail, at its amplitude and at
+# 5 % more, and the model takes each run's admittance and harmonic currents in
+# turn at the point's code and temperature.
+proc points::sensitivity {params code temperature start label} {
+    set supply [dict get $params supply]
+    set frequency [dict get $start frequency]
+    set amplitude [dict get $start amplitude]
+    set decks {}
+    foreach {tag a} [list base $amplitude more [expr {1.05 * $amplitude}]] {
+        lappend decks [blocks::drive_deck "${label}_amplitude_$tag" core [dict create supply $supply \
+            temperature $temperature code $code frequency $frequency amplitude $a vtail [dict get $start vtail]]]
+    }
+    blocks::in_folder {blocks::run $decks}
+    set omega [expr {2 * $model::pi * $frequency}]
+    set base [model::core_at $params $code $temperature]
+    set c_devices [model::core_capacitance $params $temperature]
+    dict set base capacitance $c_devices
+    set frequencies {}
+    foreach tag {base more} {
+        set run [blocks::core_result [blocks::path "${label}_amplitude_$tag.txt"] $frequency]
+        set entry $base
+        foreach field {g d2 c2 d3 c3 amplitude} {
+            dict set entry $field [dict get $run $field]
+        }
+        dict set entry coupling [expr {[dict get $run b] - $omega * $c_devices}]
+        set trial $params
+        dict set trial core [dict create $code [dict create $temperature $entry]]
+        lappend frequencies [model::frequency $trial $code $temperature]
+    }
+    lassign $frequencies f_base f_more
+    return [expr {[measure::ppm $f_more $f_base] / 5.0}]
 }
 
 # Whole-circuit deck
@@ -152,7 +187,7 @@ proc points::deck {name code temperature supply start options} {
         ".control" \
         "set num_threads=1" \
         "option temp=$temperature" \
-        "save v(ip) v(in) v(qp) v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd)"
+        "save v(ip) v(in) v(qp) v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd) v(xosc.xcore.xcorei.sp)"
 
     if {$settle} {
         # stop at each check and compare two windows of whole cycles
@@ -173,8 +208,27 @@ proc points::deck {name code temperature supply start options} {
             "  meas tran p1 trig vd val=0 rise=1 td=\$&w1 targ vd val=0 rise=[expr {$cycles + 1}] td=\$&w1" \
             "  meas tran p2 trig vd val=0 rise=1 td=\$&w2 targ vd val=0 rise=[expr {$cycles + 1}] td=\$&w2" \
             "  let residual = (p1 / p2 - 1) * 1e6" \
-            "  echo settle_check \$&check \$&residual" \
+            "  let w0 = check - [expr {3 * $window}]" \
+            "  meas tran a1 pp vd from=\$&w0 to=\$&w1" \
+            "  meas tran a2 pp vd from=\$&w1 to=\$&w2" \
+            "  meas tran a3 pp vd from=\$&w2 to=\$&check" \
+            "  let d1 = a2 - a1" \
+            "  let d2 = a3 - a2" \
+            "  let remaining = 10 * abs(d2)" \
+            "  if d1 * d2 > 0" \
+            "    if abs(d2) < 0.9 * abs(d1)" \
+            "      let remaining = d2 * d2 / abs(d1 - d2)" \
+            "    end" \
+            "  end" \
+            "  let bound = [dict get $start sensitivity] * 100 * remaining / a3" \
+            "  echo settle_check \$&check \$&residual \$&bound" \
+            "  let agreed = 0" \
             "  if abs(residual) < [expr {0.8 * $settled_ppm}]" \
+            "    if abs(bound) < [expr {0.8 * $settled_ppm}]" \
+            "      let agreed = 1" \
+            "    end" \
+            "  end" \
+            "  if agreed = 1" \
             "    let passes = passes + 1" \
             "  else" \
             "    let passes = 0" \
@@ -198,7 +252,9 @@ proc points::deck {name code temperature supply start options} {
     lappend lines \
         "let steps = length(time)" \
         "echo steps_run = \$&steps" \
-        "wrdata $name.txt v(ip)-v(in) v(qp)-v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd)" \
+        "let tail_delvto = @n.xosc.xcore.xcorei.xtp.nsg13_lv_nmos\[delvto\]" \
+        "echo tail_delvto = \$&tail_delvto" \
+        "wrdata $name.txt v(ip)-v(in) v(qp)-v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd) v(xosc.xcore.xcorei.sp)" \
         "echo run_complete" \
         ".endc"
     return [blocks::write_deck [blocks::path $name.sp] $lines]
@@ -207,7 +263,7 @@ proc points::deck {name code temperature supply start options} {
 # Frequency, settling, amplitude and phase of a point
 # The windows are those of the run's last two checks, counted as the run
 # counts them, and the residual is the larger of the two.
-proc points::evaluate {name frequency {settle 1}} {
+proc points::evaluate {name frequency {settle 1} {sensitivity ""}} {
     variable window
     set handle [open [blocks::path $name.log] r]
     set text [read $handle]
@@ -215,7 +271,7 @@ proc points::evaluate {name frequency {settle 1}} {
     set steps 0
     regexp {steps_run = (\d+)} $text -> steps
 
-    lassign [measure::read_table [blocks::path $name.txt] 10] t vi - vq - vtail - hold - supply
+    lassign [measure::read_table [blocks::path $name.txt] 12] t vi - vq - vtail - hold - supply - tail_drain
     set crossings_i [measure::crossings $t $vi rise]
     set crossings_q [measure::crossings $t $vq rise]
     set end [lindex $t end]
@@ -256,11 +312,42 @@ proc points::evaluate {name frequency {settle 1}} {
     set phase [measure::phase [between $crossings_i $from $check] [between $crossings_q $from $check]]
     set earlier [expr {$from - $window}]
     set phase_previous [measure::phase [between $crossings_i $earlier $from] [between $crossings_q $earlier $from]]
+
+    # amplitude still to settle and the frequency error it leaves
+    # Three windows give two steps of the envelope. A step that shrinks is
+    # summed as a geometric series, and anything else counts ten times over.
+    set bound ""
+    set remaining ""
+    if {$sensitivity ne ""} {
+        set amplitudes {}
+        foreach k {3 2 1} {
+            set w0 [expr {$check - $k * $window}]
+            lappend amplitudes [window_amplitude $t $vi $f_last $w0 [expr {$w0 + $window}]]
+        }
+        set remaining [extrapolate {*}$amplitudes]
+        set bound [expr {$sensitivity * 100.0 * $remaining / [lindex $amplitudes end]}]
+    }
+    set tail_drain_min ""
+    foreach time $t v $tail_drain {
+        if {$time >= $from && ($tail_drain_min eq "" || $v < $tail_drain_min)} {
+            set tail_drain_min $v
+        }
+    }
     return [dict create frequency $f_last previous $f_previous residual $residual steps $steps \
-        phase_previous $phase_previous \
+        phase_previous $phase_previous remaining $remaining bound $bound tail_drain_min $tail_drain_min \
         stop $end check $check amplitude_i $amplitude_i amplitude_q $amplitude_q phase $phase \
         vtail [measure::mean $t $vtail $f_last $from] hold [measure::mean $t $hold $f_last $from] \
         supply_current [expr {-[measure::mean $t $supply $f_last $from]}]]
+}
+
+# Envelope still to come after three equally spaced amplitudes
+proc points::extrapolate {a1 a2 a3} {
+    set d1 [expr {$a2 - $a1}]
+    set d2 [expr {$a3 - $a2}]
+    if {$d1 * $d2 > 0 && abs($d2) < 0.9 * abs($d1)} {
+        return [expr {abs($d2 * $d2 / ($d1 - $d2))}]
+    }
+    return [expr {10.0 * abs($d2)}]
 }
 
 proc points::between {values low high} {
@@ -292,6 +379,11 @@ proc points::run_set {code entries options} {
         set start [start $params $code $temperature $supply $integration $label [dict get $options rounds]]
         blocks::say [format "point %s starts at %.4f V, vtail %.4f V, hold %.4f V" $label \
             [dict get $start amplitude] [dict get $start vtail] [dict get $start hold]]
+        if {$settle} {
+            dict set start sensitivity [sensitivity $params $code $temperature $start $label]
+            blocks::say [format "point %s: frequency against amplitude %+.2f ppm for each percent (two block runs)" \
+                $label [dict get $start sensitivity]]
+        }
         dict set starts $label $start
         lappend decks [deck "point_$label" $code $temperature $supply $start $options]
     }
@@ -300,7 +392,8 @@ proc points::run_set {code entries options} {
     foreach {label params temperature supply} $entries deck $decks {
         set start [dict get $starts $label]
         set problem [dict get $problems $deck]
-        if {$problem eq "" && [catch {evaluate "point_$label" [dict get $start frequency] $settle} result]} {
+        set sensitivity [expr {$settle ? [dict get $start sensitivity] : ""}]
+        if {$problem eq "" && [catch {evaluate "point_$label" [dict get $start frequency] $settle $sensitivity} result]} {
             set problem $result
         }
         if {$problem ne ""} {

@@ -75,6 +75,72 @@ proc report::searched_code {params description} {
     return $code
 }
 
+# Susceptance budget of the core at one code
+# The coupling current's share of the susceptance follows the core's
+# conductance, which the loop holds equal to the tank's loss, and this share is
+# what trims the tank. The rest is the core's own susceptance. Returns, for the
+# total and for the own susceptance, the values at each temperature, the
+# change from 0 to 70 C and the curvature, which is the value at 27 C less the
+# straight line from 0 to 70 C.
+proc report::budget {core code} {
+    set lowest [lindex [model::sorted_keys $core] 0]
+    set room [dict get $core $code 27]
+    set share [expr {([dict get $room b] - [dict get $core $lowest 27 b]) / [dict get $room g]}]
+    set result [dict create share $share]
+    foreach t [model::sorted_keys [dict get $core $code]] {
+        set entry [dict get $core $code $t]
+        dict set result total values $t [dict get $entry b]
+        dict set result own values $t [expr {[dict get $entry b] - $share * [dict get $entry g]}]
+    }
+    foreach label {total own} {
+        set values [dict get $result $label values]
+        set b0 [dict get $values 0]
+        set b27 [dict get $values 27]
+        set b70 [dict get $values 70]
+        dict set result $label change [expr {$b70 - $b0}]
+        dict set result $label curvature [expr {$b27 - ($b0 + ($b70 - $b0) * 27.0 / 70.0)}]
+    }
+    return $result
+}
+
+# Block runs at the searched code and the core's susceptance table
+proc report::code_table {params code} {
+    if {[catch {blocks::at_code $params $code} params]} {
+        report::fail "block runs at code $code: $params"
+        report::finish
+    }
+    blocks::write_params $params
+    set core [dict get $params core]
+    set budget [budget $core $code]
+    blocks::say "block runs at the searched code $code, core with its arrays under the loop:"
+    foreach t [model::sorted_keys [dict get $core $code]] {
+        set entry [dict get $core $code $t]
+        set residual [dict get $entry plane_residual]
+        set residual [expr {$residual eq "" ? "not checked" : [format "%+.2f %%" [expr {100 * $residual}]]}]
+        set per_vtail [dict get $entry loss_per_vtail]
+        set per_vtail [expr {$per_vtail eq "" ? "not found" : [format "%.2f %%" [expr {-$per_vtail}]]}]
+        blocks::say [format "  %2s C: vtail %.4f V, amplitude %.4f V, off the plane %s, G %+.4f mS, B %+.4f mS,\
+            own B %+.4f mS, %s of the loss for +10 mV of vtail, core current %.3f mA" \
+            $t [dict get $entry vtail] [dict get $entry amplitude] $residual \
+            [expr {1e3 * [dict get $entry g]}] [expr {1e3 * [dict get $entry b]}] \
+            [expr {1e3 * [dict get $budget own values $t]}] $per_vtail [expr {1e3 * [dict get $entry supply_current]}]]
+    }
+    foreach label {total own} {
+        figure susceptance_${label}_change_us [expr {1e6 * [dict get $budget $label change]}] %.2f
+        figure susceptance_${label}_curvature_us [expr {1e6 * [dict get $budget $label curvature]}] %.2f
+    }
+    blocks::say [format "coupling share of the susceptance %.4f of the conductance; the own susceptance's budget\
+        is a change within 40 uS and a curvature under 2 uS from 0 to 70 C" [dict get $budget share]]
+    set hot [dict get $core $code 70 loss_per_vtail]
+    set room [dict get $core $code 27 loss_per_vtail]
+    if {$hot eq "" || $room eq ""} {
+        fail "the core's sensitivity to vtail at code $code was not found at 27 and 70 C"
+    } else {
+        figure vtail_sensitivity_ratio [expr {$hot / $room}] %.3f
+    }
+    return $params
+}
+
 proc report::finish {} {
     variable failures
     variable missing
