@@ -4,7 +4,7 @@ CONFIG := signoff/tnull_osc.toml
 CORNER ?= typ
 SIGNOFF ?= signoff
 
-.PHONY: sim test own signoff pending stage aac clean
+.PHONY: sim test own signoff pending stage aac loop halving clean
 
 # Run the whole oscillator at one corner
 sim:
@@ -30,10 +30,14 @@ pending:
 	@cat signoff/pending
 
 # Recorded block benches at every corner
-stage aac:
+stage aac loop:
 	@for corner in typ slow fast; do \
 	  $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; \
 	done
+
+# Trim bench at the typical corner with the transistor points' step halved
+halving:
+	$(SIGNOFF) sim $(CONFIG) trim --corner typ --at step=2.5e-12 --out build/halving
 
 clean:
 	rm -rf build

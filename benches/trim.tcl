@@ -15,6 +15,12 @@ set sweep [lsort -integer -unique [concat $sweep 27]]
 blocks::setup trim
 blocks::say "corner [blocks::setting corner]: process $::env(SIGNOFF_PROCESS), vdd [blocks::setting vdd] V"
 
+# take another step for the points when the run asks for one (make halving)
+if {[info exists ::env(SIGNOFF_STEP)]} {
+    set points::step $::env(SIGNOFF_STEP)
+    blocks::say "transistor points at a step of $points::step s"
+}
+
 # check the cells
 set elements [blocks::netlist_cells]
 blocks::say "elements of each cell in the netlist: [join [lmap {cell n} $elements {format "%s %d" $cell $n}] {, }]"

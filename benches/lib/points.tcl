@@ -99,31 +99,36 @@ proc points::start {params code temperature supply integration label {rounds 2}}
     }
     set amplitude [blocks::regulated $plane $vtail]
     set tail_vdss [expr {$rounds > 0 ? [dict get $balance tail_vdss] : ""}]
-    return [dict create frequency $frequency amplitude $amplitude vtail $vtail plane $plane tail_vdss $tail_vdss \
+    return [dict create frequency $frequency amplitude $amplitude vtail $vtail plane $plane tail_vdss $tail_vdss loss $loss \
         hold [dict get $plane hold] charge [expr {$amplitude * $capacitance}]]
 }
 
 # Frequency's sensitivity to amplitude, in ppm for each percent
-# Two block runs drive the core at the point's vtail, at its amplitude and at
-# 5 % more, and the model takes each run's admittance and harmonic currents in
-# turn at the point's code and temperature.
+# Two block runs balance the core against the point's loss at its amplitude
+# and at 5 % more, each with vtail found, because the loop moves vtail with
+# the amplitude and the coupling keeps its ratio to the core only at balance.
+# The model takes each run's admittance and harmonic currents in turn at the
+# point's code and temperature.
 proc points::sensitivity {params code temperature start label} {
     set supply [dict get $params supply]
     set frequency [dict get $start frequency]
     set amplitude [dict get $start amplitude]
-    set decks {}
+    set vtail [dict get $start vtail]
+    set runs {}
     foreach {tag a} [list base $amplitude more [expr {1.05 * $amplitude}]] {
-        lappend decks [blocks::drive_deck "${label}_amplitude_$tag" core [dict create supply $supply \
-            temperature $temperature code $code frequency $frequency amplitude $a vtail [dict get $start vtail]]]
+        set plane [dict create amplitude $a vtail $vtail current 0.0 per_amplitude -1.0 per_vtail 0.0]
+        dict set runs [list $code $temperature $tag] [dict create supply $supply temperature $temperature code $code \
+            frequency $frequency loss [dict get $start loss] plane $plane \
+            vtail_starts [list $vtail [expr {$vtail + 0.005 * $supply}]]]
     }
-    blocks::in_folder {blocks::run $decks}
+    set balanced [blocks::balances $runs $params]
     set omega [expr {2 * $model::pi * $frequency}]
     set base [model::core_at $params $code $temperature]
     set c_devices [model::core_capacitance $params $temperature]
     dict set base capacitance $c_devices
     set frequencies {}
     foreach tag {base more} {
-        set run [blocks::core_result [blocks::path "${label}_amplitude_$tag.txt"] $frequency]
+        set run [lindex [dict get $balanced [list $code $temperature $tag]] 2]
         set entry $base
         foreach field {g d2 c2 d3 c3 amplitude} {
             dict set entry $field [dict get $run $field]
