@@ -5,8 +5,7 @@
 
 * tail reference, ten units like the core's, fed by the bench
 iref vdd vref {10*iunit}
-xref vref vref vrs 0 sg13_lv_nmos w=1.5u l=1u ng=10
-xrsw vrs vdd 0 0 sg13_lv_nmos w=3u l=0.13u ng=10
+xref vref vref 0 0 sg13_lv_nmos w=3u l=1u ng=10
 rtail vref vtail 10k
 ctail vtail 0 1p
 
@@ -55,6 +54,7 @@ echo "gtank_ms = $&gtank_ms"
 let unit = vector(2)
 let cond = vector(2)
 let first = vector(3)
+let quadrature = vector(3)
 let third = vector(3)
 let k = 0
 let pass = 0
@@ -112,13 +112,16 @@ foreach a 0.36 0.40 0.44
   let isum = -(i(vip) + i(vin))
   let wt = 2*pi*2.4e9*time
   let c1 = idiff*sin(wt)
+  let s1 = idiff*cos(wt)
   let c3 = idiff*sin(3*wt)
   let s3 = idiff*cos(3*wt)
   meas tran ic1 integ c1 from=4.1667n to=5.8333n
+  meas tran is1 integ s1 from=4.1667n to=5.8333n
   meas tran ic3 integ c3 from=4.1667n to=5.8333n
   meas tran is3 integ s3 from=4.1667n to=5.8333n
   meas tran isup avg isum from=4.1667n to=5.8333n
   let first[k] = -ic1
+  let quadrature[k] = is1
   let tail = 1e3*isup
   let third[k] = sqrt(ic3^2 + is3^2)
   let k = k + 1
@@ -127,6 +130,10 @@ let kappa = 1 - ln(first[2]/first[0])/ln(0.44/0.36)
 let hd3_db = 20*log10(third[1]/first[1])
 let tail_ma = tail
 echo "kappa = $&kappa"
+
+* susceptance into the core at 0.4 V, capacitive when positive
+let b_ms = 1e3*quadrature[1]/1.6667e-9/0.4
+echo "b_ms = $&b_ms"
 echo "hd3_db = $&hd3_db"
 echo "tail_ma = $&tail_ma"
 let steps = $steps_total

@@ -10,12 +10,13 @@ xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 * the low string impedance lets the detector gates settle within 5 ns of an amplitude step
 * 8/0.13 um switch, about 0.5 kohm, so its corner spread moves the tap ratio by under 0.3 %
 xswitch top enb vdd vdd sg13_lv_pmos w=8u l=0.13u
-* upper part, replica tap at 0.622 of vdd
-xrtop top tapr vss rppd w=0.5u l=43.41u
+* upper part, replica tap at 0.766 of vdd
+xrtop top tapr vss rppd w=0.5u l=26.8u
 * middle part, 0.143 of vdd between the taps sets the amplitude
 xrmid tapr tapb vss rppd w=0.5u l=16.52u
-* lower part, detector tap at 0.48 of vdd, so the hold node suits a PMOS input pair
-xrbot tapb vss vss rppd w=0.5u l=56.4u
+* lower part, detector tap at 0.62 of vdd, which puts the OTA's common source 0.18 V
+* above vtail = 0.7 V on the slow corner and keeps the hold-side PMOS in saturation
+xrbot tapb vss vss rppd w=0.5u l=72.98u
 
 * input coupling
 * 5x5 um, 38 fF, light on the 1.78 pF tank node and several times the detector gate
@@ -53,31 +54,40 @@ xpbiasn pbias nbias vss vss sg13_lv_nmos w=1u l=2u
 xpbiasp pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 * 0.5/0.13 um pulls the PMOS gates to vdd while en is low
 xpbiasoff pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* 0.35 of a PMOS unit, 0.35 uA, which slews the tail gates at 0.12 to 0.2 V/us across the start-up window
-xtail source pbias vdd vdd sg13_lv_pmos w=0.7u l=2u
+* 0.7 of a PMOS unit, 0.7 uA, which slews the tail gates at about 0.3 V/us and
+* brings the amplitude to 90 % within 0.3 us of the oscillation's start
+xtail source pbias vdd vdd sg13_lv_pmos w=1.4u l=2u
 
 * OTA pair and mirror
-* 2/2 um at 0.18 uA, about 4 uS, which puts the loop crossover near 0.5 MHz
+* 2/2 um at 0.35 uA, about 6 uS, which puts the loop crossover near 0.7 MHz
 * hold drives the output side, so a larger amplitude lowers vtail
 xpairrep mirror rep source source sg13_lv_pmos w=2u l=2u
 xpairhold vtail hold source source sg13_lv_pmos w=2u l=2u
-* 0.3/8 um at 0.18 uA, about 0.41 V, close to vtail, so both halves see the same drain voltage
+* 0.3/8 um at 0.35 uA, 0.4 to 0.5 V, close to vtail, so both halves see the same drain voltage
 xmirrorin mirror mirror vss vss sg13_lv_nmos w=0.3u l=8u
 xmirrorout vtail mirror vss vss sg13_lv_nmos w=0.3u l=8u
 
 * vtail precharge
-* The follower lifts vtail quickly to where a core tail finger carries 0.5 uA, a fifth to a
-* half of its current at the start of oscillation, and fades by e for every 40 mV above it.
+* The follower lifts vtail quickly to where a core tail finger carries 0.22 uA, 0.14 to
+* 0.27 V below the regulated vtail, and fades by e for every 31 to 39 mV above it.
 * two PMOS units, 2 uA into the stack
 xpresource pretop pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 * five follower fingers of 0.5/0.5 um, so the follower carries 0.4 uA at the end of precharge
 xprelevel pretop pretop pretail vss sg13_lv_nmos w=2.5u l=0.5u ng=5
-* four core tail fingers of 0.15/1 um, 0.5 uA each
-xpretail pretail pretail vss vss sg13_lv_nmos w=0.6u l=1u ng=4
+* nine core tail fingers of 0.3/1 um, 0.22 uA each, so the follower is down to 4 nA at
+* vtail = 0.40 V on the fast corner at 0 C, the lowest regulated vtail
+xpretail pretail pretail vss vss sg13_lv_nmos w=2.7u l=1u ng=9
 * one follower finger, tens of uA into vtail at enable
 xprefollow vdd pretop vtail vss sg13_lv_nmos w=0.5u l=0.5u
 * 0.5/0.13 um holds the follower gate at vss while en is low
 xpreoff pretop enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* precharge release
+* The release pulls the follower gate down once the amplitude nears its target, so that
+* the follower adds no conductance to vtail at any regulated point, wherever vtail sits.
+* 0.6/2 um, eight mirror units, 2.8 uA against the stack's 2 uA when the mirror carries
+* half the OTA tail, and 0.3 uA while hold is still 0.1 V below the replica
+xprerelease pretop mirror vss vss sg13_lv_nmos w=0.6u l=2u
 
 * idle clamp
 * 1/0.13 um discharges the tail gates within 10 ns of disable

@@ -3,15 +3,17 @@
 * have 157 units and coupling bit k has 2^k, so full scale is 63/157 = 0.401.
 
 * one degenerated stage with a split tail
-.subckt tnull_core_stage dp dn gp gn gate vss units=1 rl=70.78u rw=0.5u
+.subckt tnull_core_stage dp dn gp gn gate vss units=1 rl=25.91u rw=1u
 * pair fingers 0.15/0.13 um, the smallest finger, so that bit 0 is one unit
 xpp dp gp sp vss sg13_lv_nmos w={units*0.15u} l=0.13u ng={units}
 xpn dn gn sn vss sg13_lv_nmos w={units*0.15u} l=0.13u ng={units}
-* degeneration, 36.1 kohm/units, 230 ohm in the core stage
-* A larger resistor makes the stage more linear but brings it near its ceiling of
-* 2/R, where its phase follows the bias and the drift bends. A smaller one lets
-* the stage compress until the wrong quadrature mode holds.
-xrd sp sn vss rppd w={rw} l={rl}
+* degeneration, 38.5 kohm/units, 245 ohm in the core stage at 27 C
+* rhigh falls by 0.23 %/K, so the stage's ceiling of 2/R rises with the tank's loss
+* and the loop moves the bias, and with it the stage's phase, less from 0 to 70 C.
+* A larger resistor bends the drift near the ceiling at the slow corner, and a
+* smaller one lets the stage compress until the wrong quadrature mode holds at
+* the fast corner.
+xrd sp sn vss rhigh w={rw} l={rl}
 * tail fingers 0.3/1 um, narrow to keep the split sources light, long for matching
 xtp sp gate vss vss sg13_lv_nmos w={units*0.3u} l=1u ng={units}
 xtn sn gate vss vss sg13_lv_nmos w={units*0.3u} l=1u ng={units}
@@ -31,25 +33,25 @@ xpull gate bitb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * coupling array of six binary-weighted stages
 .subckt tnull_core_array dp dn gp gn g0 g1 g2 g3 g4 g5 vss
-* degeneration lengths at w = 0.5 um, with the kit's head resistance of 39 ohm um at each end
-x0 dp dn gp gn g0 vss tnull_core_stage units=1 rl=70.78u
-x1 dp dn gp gn g1 vss tnull_core_stage units=2 rl=35.23u
-x2 dp dn gp gn g2 vss tnull_core_stage units=4 rl=17.46u
-x3 dp dn gp gn g3 vss tnull_core_stage units=8 rl=8.578u
-x4 dp dn gp gn g4 vss tnull_core_stage units=16 rl=4.136u
-x5 dp dn gp gn g5 vss tnull_core_stage units=32 rl=1.914u
+* degeneration lengths at w = 1 um, fitted in a DC run of the kit's rhigh with its head resistance
+x0 dp dn gp gn g0 vss tnull_core_stage units=1 rl=25.91u
+x1 dp dn gp gn g1 vss tnull_core_stage units=2 rl=12.90u
+x2 dp dn gp gn g2 vss tnull_core_stage units=4 rl=6.397u
+x3 dp dn gp gn g3 vss tnull_core_stage units=8 rl=3.144u
+x4 dp dn gp gn g4 vss tnull_core_stage units=16 rl=1.518u
+x5 dp dn gp gn g5 vss tnull_core_stage units=32 rl=0.704u
 .ends tnull_core_array
 
 .subckt tnull_core ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss
 
 * cross-coupled pairs, about 0.5 mA a side at the regulated amplitude
-xcorei ip in in ip vtail vss tnull_core_stage units=157 rl=3.315u rw=4u
-xcoreq qp qn qn qp vtail vss tnull_core_stage units=157 rl=3.315u rw=4u
+xcorei ip in in ip vtail vss tnull_core_stage units=157 rl=0.590u rw=4u
+xcoreq qp qn qn qp vtail vss tnull_core_stage units=157 rl=0.590u rw=4u
 
 * coupling gate resistors
 * 1.35 kohm lags the coupling with the array's gate capacitance, which gives the
 * wanted mode (Q leads I) enough loop gain over the other that a wrong-mode start
-* recovers, and places the null near code 48
+* recovers at every corner, and keeps the null between codes 33 and 51
 xrbp qn gbp vss rppd w=1u l=5.024u
 xrbn qp gbn vss rppd w=1u l=5.024u
 xrdp ip gdp vss rppd w=1u l=5.024u
