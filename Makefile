@@ -4,7 +4,7 @@ CONFIG := signoff/tnull_osc.toml
 CORNER ?= typ
 SIGNOFF ?= signoff
 
-.PHONY: sim test own signoff pending stage aac loop halving clean
+.PHONY: sim test own signoff pending stage aac loop halving crossed clean
 
 # Run the whole oscillator at one corner
 sim:
@@ -38,6 +38,16 @@ stage aac loop:
 # Trim bench at the typical corner with the transistor points' step halved
 halving:
 	$(SIGNOFF) sim $(CONFIG) trim --corner typ --at step=2.5e-12 --out build/halving
+
+# Block benches at the crossed corners, and the whole oscillator at fast and 0 C
+CROSSED := benches/crossed.toml
+crossed:
+	$(SIGNOFF) sim $(CROSSED) stage aac loop --corner slow --at vdd=1.14 --at temp=70 --out build/crossed/slow_hot
+	$(SIGNOFF) sim $(CROSSED) stage aac loop --corner fast --at temp=0 --out build/crossed/fast_cold
+	$(SIGNOFF) sim $(CROSSED) stage aac loop --corner fast --at vdd=1.14 --out build/crossed/fast_low
+	$(SIGNOFF) sim $(CROSSED) stage aac loop --corner passive_wcs --out build/crossed/passive_wcs
+	$(SIGNOFF) sim $(CROSSED) stage aac loop --corner passive_bcs --out build/crossed/passive_bcs
+	$(SIGNOFF) sim $(CROSSED) osc --corner fast --at temp=0 --out build/crossed/osc_fast_cold
 
 clean:
 	rm -rf build

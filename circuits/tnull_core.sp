@@ -49,13 +49,14 @@ xcorei ip in in ip vtail vss tnull_core_stage units=157 rl=0.590u rw=4u
 xcoreq qp qn qn qp vtail vss tnull_core_stage units=157 rl=0.590u rw=4u
 
 * coupling gate resistors
-* 1.35 kohm lags the coupling with the array's gate capacitance, which gives the
+* 1.6 kohm lags the coupling with the array's gate capacitance, which gives the
 * wanted mode (Q leads I) enough loop gain over the other that a wrong-mode start
-* recovers at every corner, and keeps the null between codes 33 and 51
-xrbp qn gbp vss rppd w=1u l=5.024u
-xrbn qp gbn vss rppd w=1u l=5.024u
-xrdp ip gdp vss rppd w=1u l=5.024u
-xrdn in gdn vss rppd w=1u l=5.024u
+* at code 32 recovers at the fast corner, where the stage compresses most
+* A larger lag moves the null above code 56 at the fast corner.
+xrbp qn gbp vss rppd w=1u l=5.992u
+xrbn qp gbn vss rppd w=1u l=5.992u
+xrdp ip gdp vss rppd w=1u l=5.992u
+xrdn in gdn vss rppd w=1u l=5.992u
 
 * bit switches, shared by both arrays
 xs0 b0 g0 vtail en vss tnull_core_switch
