@@ -2,14 +2,14 @@
 source [file join [file dirname [info script]] lib points.tcl]
 source [file join [file dirname [info script]] lib report.tcl]
 
-set room 27
 set code 32
 
 blocks::setup loop
-blocks::say "corner [blocks::setting corner]: process $::env(SIGNOFF_PROCESS), vdd [blocks::setting vdd] V"
+set room [blocks::setting temp]
+blocks::say "corner [blocks::setting corner]: process $::env(SIGNOFF_PROCESS), vdd [blocks::setting vdd] V, $room C"
 report::require_cells {tnull_tank tnull_core tnull_aac tnull_bias}
 
-# block runs at the room temperature and mid-scale code
+# block runs at the corner's temperature and mid-scale code
 set params [report::block_runs [list $room] [list $code]]
 set core [dict get $params core $code $room]
 set plane [dict get $params plane $room]

@@ -10,6 +10,11 @@ temperatures cross. At that code the frequency no longer depends on the
 inductor's series loss, which is the tank's main thermal element, so one trim at
 room temperature holds the frequency over 0 to 70 C.
 
+The core's degeneration resistors are rhigh, whose resistance falls by 0.23 % for
+each kelvin. The stages' conductance ceiling therefore rises with the tank's
+loss, and the amplitude loop moves the tail bias, and with it the stages' phase,
+less from 0 to 70 C.
+
 ```
         vdd ──┬──────────────────────────┬──
         ┌─────┴─────┐              ┌─────┴─────┐
