@@ -66,9 +66,13 @@ while pass < 6
     let now = 3e-6
   end
   if pass > 1
-    let slope = (cond[1] - cond[0])/(ln(unit[1]) - ln(unit[0]))
-    let now = unit[1]*exp((gtank - cond[1])/slope)
-    let now = min(max(now, 0.5e-6), 8e-6)
+    * hold the current once balanced, because two equal points leave no slope
+    let now = unit[1]
+    if abs(cond[1]/gtank - 1) > 1e-6
+      let slope = (cond[1] - cond[0])/(ln(unit[1]) - ln(unit[0]))
+      let now = unit[1]*exp((gtank - cond[1])/slope)
+      let now = min(max(now, 0.5e-6), 8e-6)
+    end
   end
   alterparam iunit = $&now
   alterparam amp = 0.4

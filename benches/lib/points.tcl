@@ -198,7 +198,10 @@ proc points::deck {name code temperature supply start options} {
         # stop at each check and compare two windows of whole cycles
         # The run stops once two checks in a row agree. ngspice keeps a measure
         # to seven digits, so the window's length is measured rather than its
-        # ends, and the limit here sits below the one that the bench applies.
+        # ends, and the limits here sit below the ones that the bench applies.
+        # The amplitude's limit sits lower still, because the peak-to-peak
+        # measure here reads the envelope less closely than the bench's
+        # Fourier amplitude.
         set cycles [expr {int(floor(0.95 * $window * $frequency))}]
         lappend lines \
             "stop when time > $first_check" \
@@ -229,7 +232,7 @@ proc points::deck {name code temperature supply start options} {
             "  echo settle_check \$&check \$&residual \$&bound" \
             "  let agreed = 0" \
             "  if abs(residual) < [expr {0.8 * $settled_ppm}]" \
-            "    if abs(bound) < [expr {0.8 * $settled_ppm}]" \
+            "    if abs(bound) < [expr {0.5 * $settled_ppm}]" \
             "      let agreed = 1" \
             "    end" \
             "  end" \

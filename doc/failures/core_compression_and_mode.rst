@@ -57,10 +57,46 @@ code of the 2 kohm row is at full scale, and the 0.15/0.26 um pair reaches code
 Fix
 ---
 
-The core now has 230 ohm of degeneration and a 1.35 kohm rppd coupling gate
-resistor. A start from the wrong mode recovers at the typical, slow and fast
-corners, and the search lands at code 48 (typical) and 54 (fast). Kappa
-(0.49) and the curvature (3.9 uS at code 32, typical) still miss their aims.
-The drift rows are what the curvature budget protects, and their figures are
-in the README. Note that the core's bend is opposite to the tank's own
-parabola, so part of it cancels in the drift.
+The core now has 245 ohm of rhigh degeneration, whose resistance falls as the
+tank's loss rises, and a 1.6 kohm rppd coupling gate resistor. In the CI run the
+search lands at code 50, 37 and 54 (typical, slow, fast), the drift rows are met
+at the typical and slow corners, and a start from the wrong mode recovers at the
+typical and slow corners. Kappa is 0.45 (typical) and the own susceptance bends
+by 1.1 uS (typical) and 4.0 uS (slow), so the kappa aim and the slow corner's
+curvature budget are still missed.
+
+Wrong mode at the fast corner
+-----------------------------
+
+At the fast corner (ff, 1.26 V, 70 C, rhigh at bcs) the osc bench's start from
+the wrong mode at code 32 stays in it (-90.0 degrees). The wanted mode wins a
+start only when the lag's in-phase share of the coupling, about m sin(theta),
+exceeds a quarter of the stages' compression. At code 32 (m = 0.2) and kappa
+near 0.5 that needs a lag of about 40 degrees, which moves the fast corner's
+null above full scale. The attempts, each a start of the whole circuit from the
+wrong mode at code 32 with vtail at the fast corner's regulated 0.437 V, run
+for 500 ns, with the stage bench's kappa at the fast corner and the search on
+block runs (schematic):
+
+=============================================  ==========  ===========  ===========
+Core                                           Fast kappa  Wrong mode   Search code
+=============================================  ==========  ===========  ===========
+245 ohm rhigh, 1.6 kohm rppd (CI run)          0.45        stays        54 at fast
+245 ohm rhigh, 1.8 kohm rppd                   0.45        stays        56 at fast
+250 ohm rhigh, 1.7 kohm rppd                   0.44        stays        55 at fast
+255 ohm rhigh, 1.6 kohm rppd                   0.42        stays        53 at fast
+300 ohm rhigh, 1.35 kohm rppd                  0.32        not run      0 at slow
+330 ohm rhigh, 1.35 kohm rppd                  0.26        not run      0 at slow
+400 ohm rhigh, 1.35 kohm rppd                  0.14        not run      0 at slow
+300 ohm rhigh, 0.5/1 um tails                  0.32        not run      14 at slow
+=============================================  ==========  ===========  ===========
+
+A stage linear enough for the fast corner (300 ohm and more) runs near its
+ceiling at the slow corner at 70 C, where the rhigh is at wcs and the mobility
+low. Its susceptance then falls with temperature faster than the coupling can
+correct, and the slow corner's null leaves the code range (model drift of +310
+to +690 ppm at the search's code). Wider tails do not help, because the
+ceiling is the degeneration's, not the tail's. The fast corner's wrong-mode run
+therefore stays in signoff/pending with its best figure, -89.997 degrees. A
+core whose least significant bit does not force a 157-finger pair, or a mode
+selection that does not trade against the null, would be needed to close it.

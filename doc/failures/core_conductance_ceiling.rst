@@ -54,5 +54,13 @@ cancel the lead with a defined lag. The core's susceptance then stayed within
 1 % from 0 C to 37 C and the search moved to code 33, but the gate network's
 loss raised the core current at 27 C from 2.9 mA to 5.7 mA and at 70 C the
 core no longer reached the tank's loss (trim bench, typical corner, block
-runs). The attempt was taken back. The fix is open, and the drift and
-quadrature rows stay in the pending list.
+runs). The attempt was taken back.
+
+The core was then resized. Each stage now has 157 units of 0.15/0.13 um pair
+fingers and 0.3/1 um tail fingers, 245 ohm of rhigh degeneration (its
+resistance falls as the tank's loss rises), no series switch, and a 1.6 kohm
+coupling gate resistor (see the note "Core stage compression against the drift's curvature and the wanted mode"). In the
+trim bench of the CI run the search lands at code 50, 37 and 54 (typical, slow,
+fast), the core's own susceptance changes by +24.1, -10.1 and +34.8 uS from 0
+to 70 C, and at 70 C the core's conductance follows vtail with 0.67, 0.57 and
+0.76 of its sensitivity at 27 C (block runs of the schematic cells).

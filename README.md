@@ -90,7 +90,9 @@ missing. ngspice, the kit and signoff must already be installed.
 |---|---|
 | `make sim` | Runs the whole oscillator from enable at the typical corner and prints its figures (`CORNER=slow` or `fast` for the others). |
 | `make test` | Runs what CI runs: the project's own tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
-| `make stage`, `make aac` | Run the block benches of one core stage and of the amplitude loop at every corner. |
+| `make stage`, `make aac`, `make loop` | Run the block benches of one core stage, of the amplitude loop's balance and of the loop's stability at every corner. |
+| `make crossed` | Runs the block benches at the crossed corners, and the whole oscillator at the fast process and 0 C (see "Crossed corners" in doc/). |
+| `make halving` | Runs the trim bench at the typical corner with the transistor points' step halved to 2.5 ps. |
 
 ## Benches
 
@@ -100,23 +102,40 @@ with the kit's resistor and MIM corners) and prints its number of time steps.
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| osc | deck | The whole oscillator at code 32 for 3 us from enable, with seeded tank noise, then 0.5 us from a forced wrong-mode state | freq_ghz, phase_deg (both runs), amp_i_mv, amp_q_mv, startup_ns, overshoot_pct, idd_ma, idle_ua, settle_pct, tail_vds_min_mv |
-| trim | Tcl | Block runs of the tank, core and amplitude loop, the first-cut model, the production search on it, the model's sweep, and the whole oscillator at the searched code at 0, 27 and 70 C | drift_max_ppm, drift_min_ppm, model_error_ppm, model_drift_max_ppm, model_drift_min_ppm |
+| osc | deck | The whole oscillator at code 32 for 3 us from enable, with seeded tank noise, then 0.5 us from a forced wrong-mode state | freq_ghz, phase_deg (both runs), amp_i_mv, amp_q_mv, startup_ns, overshoot_pct, idd_ma, idle_ua, settle_pct, vtail_v, tail_vds_min_mv, tail_margin_mv |
+| trim | Tcl | Block runs of the tank, core and amplitude loop, the first-cut model, the production search on it, block runs at the searched code with the core's susceptance budget, the model's sweep, and the whole oscillator at the searched code at 0, 27 and 70 C | drift_max_ppm, drift_min_ppm, model_error_ppm, model_drift_max_ppm, model_drift_min_ppm, code, susceptance_own_change_us, susceptance_own_curvature_us, vtail_sensitivity_ratio, and for each point its frequency, settling residual, amplitude bound, plane error and tail margin |
 | push | Tcl | The same search at 27 C, then the whole oscillator at 1.14 and 1.26 V | push_ppm |
 | quad | Tcl | For each of 20 mismatch samples, the block runs and the search on that sample, then a short run of the whole oscillator | error_deg |
-| stage | deck | One core stage driven at 0.4 V differential peak, at the tail current that balances the tank's loss | kappa, hd3_db, tail_ma |
+| stage | deck | One core stage driven at 0.4 V differential peak, at the tail current that balances the tank's loss | kappa, b_ms, hd3_db, tail_ma |
 | aac | deck | The amplitude loop alone, loaded by the core and tanks, with stepped drive amplitudes | amp_balance_mv, vtail_balance_v, idle_ua, slew_v_per_us |
+| loop | Tcl | Block runs at code 32 and the corner's temperature, and the amplitude loop's gain built from them (see "Amplitude loop stability" in doc/) | crossover_mhz, phase_margin_deg, kappa, envelope_pole_mhz |
+| step | deck | The core's tank nodes driven at 0.4 V in quadrature, the coupling current at codes 0, 31, 32 and 63 | step_lsb |
 
 The oscillator bench uses trapezoidal steps of exactly 20 ps, because the Gear
 method damps the tank. The trapezoidal rule lowers the simulated frequency by a
 known amount, which the bench removes before it prints freq_ghz.
+
+A transistor point of the trim and push benches starts from the state that its
+own block runs give (tank amplitude, vtail and hold node) and runs at 5 ps
+steps. It is accepted when two consecutive 40 ns windows agree within 2 ppm and
+the amplitude still to settle, extrapolated from three windows, times the
+frequency's sensitivity to amplitude leaves under 2 ppm as well. The
+sensitivity comes from two block runs balanced at the point's amplitude and at
+5 % more. The loop's block runs settle for 120 ns before they are read
+(see the note "Block runs of the loop read before the OTA settled").
+
+The quad bench's block runs place every cell of the top level in its order,
+with the cells that a run does not drive tied to ground, so that they draw the
+same mismatch numbers as the sample's transient. The bench prints the threshold
+shift of one core tail device from a block run and from the transient, and
+fails unless they agree.
 
 ## Project layout
 
 | Folder | Content |
 |---|---|
 | circuits/ | One subcircuit a file, with the reason for each size beside the device. tnull_osc.sp is the top that the benches include. |
-| benches/ | ngspice decks and the Tcl command benches, with their shared code in benches/lib/. |
-| signoff/ | The sign-off configuration, the copy of the locked limits, and the pending list. |
+| benches/ | ngspice decks and the Tcl command benches, with their shared code in benches/lib/, and crossed.toml, the crossed corners that `make crossed` runs outside CI. |
+| signoff/ | The configurations of the whole oscillator (kind models) and of the drawn core (kind analog, no layout yet), the copies of the locked limits, and the pending list. |
 | tests/ | The project's own tests of its measurement and model code, with inputs in tests/cases/. |
-| doc/ | The design review table and a note for each design failure met. |
+| doc/ | The design review table, the amplitude loop's stability, the crossed corners, and a note for each design failure met. |
