@@ -5,9 +5,11 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. Each finding below was shown with a failing case,
 and the plan was fixed before the circuits were drawn up. A second set of cases,
 found later by reading the plan and the specification, is listed after it.
-The last column names the bench and corner that covers each finding and the
-figure it gave. Figures come from the schematic (first-cut transistors, no
-layout) unless the row says otherwise.
+A review of the first circuit and a review of the revised plan followed, and
+their findings are listed last. The last column names the bench and corner that
+covers each finding and the figure it gave. Figures come from the schematic
+cells of this revision (no layout yet), in the CI run of `make test` unless the
+row names a recorded run.
 
 Findings of the first review
 ----------------------------
@@ -28,36 +30,38 @@ Findings of the first review
      - blocker
      - The detector gates are AC-coupled onto a tap of an rppd string from vdd,
        and the replica sits on a higher tap of the same string.
-     - aac bench at every corner: the loop balances at 398.9, 378.6 and
-       421.5 mV (typ, slow, fast). Amplitude rows in the osc bench: 398.1,
-       370.1 and 417.5 mV.
+     - aac bench at every corner (recorded run): the loop balances at 398.6,
+       378.7 and 420.8 mV (typ, slow, fast). Amplitude rows in the osc bench:
+       397.2, 374.3 and 418.9 mV.
    * - R2
      - A plain pair at 0.2 V overdrive switches fully at 0.28 V and compresses by
        40 % at 0.4 V.
      - blocker
-     - Split tails with rppd degeneration between the sources, 126 kohm divided
-       by the units of each stage.
-     - stage bench at every corner, at the tail current that balances the
-       tank's loss: compression 0.13, 0.22 and 0.07, third harmonic -31.9,
-       -28.2 and -36.1 dB (typ, slow, fast).
+     - Split tails with rhigh degeneration between the sources, 38.5 kohm
+       divided by the units of each stage.
+     - stage bench at every corner (recorded run), at the tail current that
+       balances the tank's loss: compression 0.45, 0.43 and 0.45, third
+       harmonic -23.1, -23.7 and -22.9 dB (typ, slow, fast). The aim of 0.3
+       is not met (see F1 and the pending list).
    * - R3
      - With hard-limiting stages the quadrature error from MIM and tail mismatch
        is 2.3 degrees or more, against 1.5 degrees.
      - serious
-     - Linear stages, single-ended MIMs of 1,056 um2 each, tail fingers of
-       0.15/1 um, and a coupling lag that raises the null m.
-     - quad bench, 20 samples at typ. The first mismatch run (2 samples)
-       gave no figure, because the search returned code 0, where the tanks
-       are not coupled. The row is in the pending list.
+     - Linear stages, single-ended MIMs of 1,116 um2 each, tail fingers of
+       0.3/1 um, and a coupling lag that raises the null m.
+     - quad bench, 20 samples at typ, each trimmed on its own mismatch:
+       sigma 0.64 degrees.
    * - R4
      - Once the stages compress more than the wanted mode's 4 % gain advantage,
        both quadrature modes are stable and the noise seed picks one.
      - serious
-     - Linear stages and a gate resistor of 1.35 kohm into each coupling array,
+     - Linear stages and a gate resistor of 1.6 kohm into each coupling array,
        which lags the coupling current.
      - osc bench at every corner, second run from a forced wrong mode
-       (vtail at its regulated value, Q lagging I for 15 ns): 89.9 degrees
-       at all three corners, against 90.1, 89.5 and 90.2 from enable.
+       (vtail at its regulated value, Q lagging I for 15 ns): 90.0 and 90.1
+       degrees at typ and slow, -90.0 degrees at fast (not met, in the
+       pending list with its attempts), against 90.8, 90.4 and 90.7 from
+       enable.
    * - R5
      - With nearly square currents the harmonic frequency shift has a slope of
        -1.75 to -3.1 ppm/K, which a model fed by sinusoidal block runs misses.
@@ -65,10 +69,9 @@ Findings of the first review
      - Linear stages, and the first-cut model carries the harmonic shift from the
        harmonic currents of its block runs.
      - trim bench at every corner: the model follows the transistors
-       within 48.6 ppm at typ (code 0) and 135.8 ppm at fast (code 45); at
-       slow the core reaches no balance at 70 C. The harmonic shift is
-       carried from the block runs' harmonic currents. The model row is in
-       the pending list.
+       within 11.1 ppm at typ (code 50), 19.0 ppm at slow (code 37) and
+       FAST_MODEL ppm at fast (code 54). The harmonic shift is carried from
+       the block runs' harmonic currents.
    * - R6
      - The CI run cost 360 to 710 CPU-minutes, and one trim run passed the
        30-minute limit of a single run.
@@ -76,29 +79,29 @@ Findings of the first review
      - Transistor points start near their settled state, every bench prints its
        time steps, and the oscillator bench holds each tank noise sample for
        200 ps so that it does not cut every step.
-     - Every bench prints its steps. osc: 228,830 steps a corner, about
-       20 CPU-minutes. trim: 415,592 steps, 15.9 CPU-minutes at typ. push:
-       276,005 steps, 9.8 CPU-minutes. quad: about 80,000 steps and 4.2
-       CPU-minutes a sample. The wall time of the whole run is recorded by
-       .ci/run.
+     - Every bench prints its steps. osc: about 228,800 steps a corner, about
+       20 CPU-minutes. trim: 27.8, 19.0 and 30.6 CPU-minutes (typ, slow,
+       fast). push: 19.1 CPU-minutes. quad: about 150,000 steps and 4.3
+       CPU-minutes a sample. CI took CI_TIME s of wall time on eight cores.
    * - R7
      - A frequency window read while the amplitude still settles is up to about
        110 ppm off.
      - serious
      - Each transistor point is accepted only when two consecutive windows agree
-       within 2 ppm, and prints its settling residual.
-     - trim bench at typ: residuals of -1.70, +1.22 and -1.70 ppm at 0,
-       27 and 70 C. push bench: +0.51 and +1.67 ppm. The run with the step
-       halved is not made yet and is in the pending list.
+       within 2 ppm and the amplitude still to settle leaves under 2 ppm (G5),
+       and prints both.
+     - trim bench at every corner: residuals within 0.42 ppm, amplitude
+       bounds within 1.8 ppm. Recorded run with the points' step halved to
+       2.5 ps (`make halving`, typ): the drift moved by 0.3 and 0.8 ppm.
    * - R8
      - The OTA slews vtail across the start-up window faster than the oscillation
        can grow, so the envelope overshoots by 40 to 75 %.
      - serious
      - The OTA's output current sets a slew of about 3 V/us or less on the tail
        gates.
-     - osc bench at every corner: overshoot 9.2, 12.5 and 0.1 %, 90 % of
-       the amplitude 814, 920 and 881 ns after enable (typ, slow, fast).
-       aac bench: vtail slews at 0.17, 0.26 and 0.15 V/us.
+     - osc bench at every corner: overshoot 0.09, 5.1 and 0.58 %, 90 % of
+       the amplitude 774, 752 and 992 ns after enable (typ, slow, fast).
+       aac bench (recorded run): vtail slews at 0.28, 0.29 and 0.25 V/us.
    * - R9
      - The plan called m = 0.206 the crossing, where 2 r C omega gives 0.202, and
        the search's vertex at 32 C misses the stretch row for about a third of
@@ -114,8 +117,9 @@ Findings of the first review
      - minor
      - In idle the string, the bias and vtail are off and no device conducts
        from vdd.
-     - osc bench, transient before enable: idle current 0.016, 0.0002
-       and 1.08 uA (typ, slow, fast).
+     - osc bench, transient before enable: idle current 0.069, 0.002 and
+       FAST_IDLE uA (typ, slow, fast). The fast corner's figure is the
+       subthreshold leakage of the core tails at 70 C with vtail at ground.
    * - R11
      - A 24-bit count wraps every 7 ms, and a subtraction in the wrong width
        would pass every bench.
@@ -155,5 +159,131 @@ Cases of the second review
        window agrees within 1 % with the one before it and with the one 0.5 us
        earlier, so the amplitude rows fail unmeasured while the envelope
        still moves.
-     - osc bench at every corner: settle_pct 0.09, 0.05 and 0.15 %,
-       start-up 814, 920 and 881 ns.
+     - osc bench at every corner: settle_pct 0.03, 0.04 and 0.38 %,
+       start-up 774, 752 and 992 ns.
+
+Findings on the first circuit
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The core's susceptance fell as the loop raised vtail, so the frequency
+       rose with temperature at every code, the search returned code 0 and the
+       drift reached +1,097 ppm at 70 C (typ).
+     - blocker
+     - Core stages of 157 units (pair fingers 0.15/0.13 um, tail fingers
+       0.3/1 um, no series switch), 245 ohm of rhigh degeneration whose
+       resistance falls as the tank's loss rises, coupling bits switched at
+       their tail gates, and a 1.6 kohm coupling gate resistor.
+     - trim bench's block runs at the searched code: codes 50, 37 and 54
+       (typ, slow, fast); the core's own susceptance changes by +24.1,
+       -10.1 and +34.8 uS from 0 to 70 C and bends by 1.14, 3.97 and
+       -0.14 uS. The slow corner's curvature misses the budget of 2 uS and
+       is in the pending list. Drift rows met at every corner.
+   * - F2
+     - At 70 C the loop ran out of range: vtail reached 0.69 V and the
+       amplitude fell 12.7 % below the loop's plane (typ, code 0).
+     - serious
+     - Same as F1.
+     - trim bench: at 70 C the core's conductance follows vtail with 0.67,
+       0.57 and 0.76 of its sensitivity at 27 C; the balances at the searched
+       code lie within 0.3 % of the loop's plane after their check.
+   * - F3
+     - The block runs' loop balanced at 0.436 V where the whole circuit
+       settled at 0.398 V.
+     - serious
+     - The cause was the loop's block runs, read 30 ns after the drive
+       started while the OTA's mirror and source nodes settle with about
+       18 ns for each factor of e; they now settle for 120 ns. The
+       common-mode second harmonic at the tank nodes was measured at
+       0.55 mV and ruled out.
+     - trim bench: each point's amplitude against the block runs' plane,
+       -0.56 to +0.08 % at every corner. Recorded osc runs at the searched
+       code 50 at 0, 27 and 70 C (typ): OSC_CODE50.
+   * - F4
+     - The quad bench searched each sample's code on block runs that drew
+       other mismatch numbers than the sample's transient.
+     - serious
+     - Every block run of the quad bench places all cells of the top level in
+       its order, the cells not driven tied to ground, so that it draws the
+       same numbers as the transient.
+     - quad bench: the threshold shift of the core I tail reads the same in
+       a block run and in the transient of every sample; sigma 0.64 degrees
+       over 20 samples.
+   * - F5
+     - The crossed corners (fast and cold, for example) were run by no bench.
+     - serious
+     - Each block's shortest bench was run at the crossings, and the whole
+       oscillator at ff, 1.26 V and 0 C.
+     - Recorded runs (`make crossed`, see "Crossed corners" in doc/): the
+       loop balances within 370 to 428 mV at every crossing. A start from
+       the wrong mode stays in it at ff, 1.26 V, 0 C and at tt with bcs
+       resistors and capacitors, which is in the pending list.
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The study's 12 um pair cannot carry a one-unit least significant bit,
+       and a 0.15 x 0.25 um tail mismatches the code 31 to 32 step by 0.6 to
+       0.8 LSB.
+     - serious
+     - 157 units with 0.15/0.13 um pair fingers, sized with the arrays
+       attached; tail fingers of 0.3/1 um.
+     - step bench, 20 samples at typ (a stretch row of the project's own):
+       the step from code 31 to 32 has a sigma of 0.54 LSB, just over the aim
+       of 0.5 LSB, which the susceptance budget kept from more tail area.
+   * - G2
+     - The study's tail margin left out the core's series switch and the
+       larger swing at 0.46 V.
+     - serious
+     - The core stages lost their series switch; each coupling bit is
+       switched at its tail gates by a transmission gate.
+     - osc bench: tail margin over the model's saturation voltage of 293,
+       156 and 411 mV (typ, slow, fast). trim bench at the slow corner's
+       70 C point: 19.1 mV at 0.36 V of amplitude, against the aim of 50 mV
+       at 0.46 V, which is in the pending list.
+   * - G3
+     - The drawn core's locked row compares DC tail currents, which extraction
+       of capacitance alone never changes.
+     - serious
+     - Not built yet; comes with the drawn core.
+     - The core's analog configuration has no layout yet and its row is in
+       the pending list.
+   * - G4
+     - The envelope's time constant is 2Q/(omega kappa), not 2Q/omega, so the
+       envelope pole falls as the stages grow more linear.
+     - minor
+     - The loop bench builds the loop gain with the envelope pole at each
+       corner's kappa.
+     - Recorded loop runs (`make loop`, see "Amplitude loop stability" in
+       doc/): crossover 0.67, 0.81 and 0.54 MHz with 86, 85 and 87 degrees
+       of phase margin (typ, slow, fast).
+   * - G5
+     - Waiting for the amplitude to settle to 0.13 % at every point would
+       cost 3 to 6 CPU-minutes a point.
+     - serious
+     - A point is accepted when the amplitude still to settle, extrapolated
+       from three windows, times the frequency's sensitivity to amplitude
+       (from two block runs balanced at 5 % apart) leaves under 2 ppm.
+     - trim bench: sensitivities of 15 to 24 ppm for each percent, amplitude
+       bounds within 1.8 ppm at every point, points of 136,000 to 176,000
+       steps.
+

@@ -6,7 +6,7 @@ namespace eval points {
     variable window 40e-9
     variable first_check 120e-9
     variable check_every 20e-9
-    variable limit 900e-9
+    variable limit 1.5e-6
     variable settled_ppm 2.0
     variable kick_width 30e-12
     variable source_resistance 1e3

@@ -34,40 +34,58 @@ less from 0 to 70 C.
 
 ## Results
 
-The table gives the worst value over the corners of each row of the
-specification. Every figure comes from the schematic (first-cut transistors,
-no layout yet) and from `signoff sim signoff/tnull_osc.toml BENCH --corner C`
-at the typical, slow and fast corners, except where the run column says
-otherwise. A row that is not met is listed, with its reason, in
-signoff/pending.
+The table gives each row of the specification with its worst value over the
+typical, slow and fast corners. Every figure comes from the schematic cells
+(transistors, no layout yet) in the CI run of `make test` on this revision,
+that is `signoff run signoff/tnull_osc.toml`, whose spec/table.md holds the
+same figures. The drift rows are judged on the schematic core until the core is
+drawn, which the specification does not accept as final. A row that is not met
+is listed, with its reason, in signoff/pending.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Drift from 0 to 70 C after trim | within ±200 ppm | +1,097 ppm (not met), no value at slow | typ | schematic, not extracted | trim bench |
-| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 35 ppm | typ | schematic | push bench at typ |
-| Start-up to 90 % of the amplitude | under 2 us | 920 ns | slow | schematic | osc bench |
-| Quadrature error, sigma over mismatch | under 1.5 degrees | no figure (not met) | typ | schematic | quad bench, 2 samples |
-| Differential amplitude, tank I | 340 to 460 mV | 370.1 and 417.5 mV | slow, fast | schematic | osc bench |
-| Differential amplitude, tank Q | 340 to 460 mV | 370.1 and 417.5 mV | slow, fast | schematic | osc bench |
-| Supply current at code 32 | under 6 mA | 2.94 mA | typ | schematic | osc bench |
-| Frequency at code 32 | 2.352 to 2.448 GHz | 2.4135 GHz | typ | schematic | osc bench |
-| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees | 89.5 degrees | slow | schematic | osc bench |
-| Envelope overshoot after enable | under 20 % | 12.5 % | slow | schematic | osc bench |
-| Model against transistors | under 80 ppm | 135.8 ppm (not met), no value at slow | fast | model and schematic | trim bench |
-| Drift on the model (stretch) | within ±120 ppm | +1,146 ppm (not met) | typ | model | trim bench |
+| Drift from 0 to 70 C after trim | within ±200 ppm | +107.7 ppm (typ -75.4, fast -99.5) | slow | schematic, not extracted | trim bench |
+| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 299.7 ppm | typ | schematic | push bench |
+| Start-up to 90 % of the amplitude | under 2 us | 992 ns | fast | schematic | osc bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.64 degrees | typ, 20 samples | schematic | quad bench |
+| Differential amplitude, tank I | 340 to 460 mV | 374.3 and 418.9 mV | slow, fast | schematic | osc bench |
+| Differential amplitude, tank Q | 340 to 460 mV | 374.3 and 416.6 mV | slow, fast | schematic | osc bench |
+| Supply current at code 32 | under 6 mA | 2.42 mA | typ | schematic | osc bench |
+| Frequency at code 32 | 2.352 to 2.448 GHz | 2.3960 GHz | typ | schematic | osc bench |
+| Phase of Q against I, from enable | 85 to 95 degrees | 90.8 degrees | typ | schematic | osc bench |
+| Phase of Q against I, from the wrong mode | 85 to 95 degrees | -90.0 degrees (not met; typ 90.0, slow 90.1) | fast | schematic | osc bench |
+| Envelope overshoot after enable | under 20 % | 5.1 % | slow | schematic | osc bench |
+| Model against transistors | under 80 ppm | FAST_MODEL ppm (typ 11.1, slow 19.0) | fast | model and schematic | trim bench |
+| Drift on the model (stretch) | within ±120 ppm | -94.1 ppm (typ -64.3, slow +88.7) | fast | model | trim bench |
 | Logic bench, flow slack and violations | | not built | | | |
 
-The search returns code 0 at the typical corner and code 45 at the fast
-corner, because the core's susceptance falls with temperature faster than the
-coupling can correct (doc/failures/core_conductance_ceiling.rst). At the slow
-corner the core reaches no balance at 70 C, so the trim bench gives no figure
-there. At code 0 the two tanks are not coupled, so the drift is not trimmed
-and the quad bench gives no figure. The trim figures come from a whole run of
-`signoff run signoff/tnull_osc.toml`.
+The trim bench's block runs at the searched code give the core's budgets. The
+core's own susceptance is its susceptance less the coupling current's share,
+which follows the core's conductance and is what trims the tank.
 
-The supply current at full scale and the current at 70 C are larger. The
-trim bench's block runs give a core current of 5.5 mA at 70 C at the typical
-corner, because the loop raises the tails to follow the inductor's loss.
+| Figure | Aim | typ | slow | fast |
+|---|---|---|---|---|
+| Searched code | 8 to 56 | 50 | 37 | 54 |
+| Own susceptance change, 0 to 70 C | within ±40 uS | +24.1 uS | -10.1 uS | +34.8 uS |
+| Own susceptance curvature | under 2 uS | 1.14 uS | 3.97 uS (not met) | -0.14 uS |
+| Conductance against vtail at 70 C, share of 27 C | at least 0.5 | 0.67 | 0.57 | 0.76 |
+| Whole circuit against the block runs' amplitude | within 1 % | -0.29 % | +0.08 % | -0.56 % |
+| Tail margin over saturation at 70 C | at least 50 mV | 249 mV | 19 mV (not met) | 421 mV |
+| Stage compression kappa (stage bench, recorded run) | 0.3 or less | 0.45 (not met) | 0.43 (not met) | 0.45 (not met) |
+
+The points of the trim bench settle within 0.4 ppm between windows, and the
+amplitude still to settle leaves at most 1.8 ppm at any corner. The quad bench
+lands the 20 samples' searches between codes 46 and 53 and prints the same
+threshold shift of a core tail from a block run and from the transient. The
+coupling step from code 31 to 32 has a sigma of 0.54 LSB over 20 samples, just
+over the aim of 0.5 LSB (a stretch row of the project's own).
+
+The whole oscillator draws 2.42 mA at code 32 at the typical corner, and the
+trim bench's points draw 2.2 to 3.2 mA from 0 to 70 C at the searched code.
+The recorded runs of the amplitude loop's stability, the crossed corners and
+the step halving are in doc/ (see "Amplitude loop stability" and "Crossed
+corners"). Halving the points' step to 2.5 ps moved the typical corner's drift
+by 0.3 and 0.8 ppm (`make halving` against the CI run).
 
 ## Tools
 
