@@ -69,8 +69,8 @@ Findings of the first review
      - Linear stages, and the first-cut model carries the harmonic shift from the
        harmonic currents of its block runs.
      - trim bench at every corner: the model follows the transistors
-       within 11.1 ppm at typ (code 50), 19.0 ppm at slow (code 37) and
-       FAST_MODEL ppm at fast (code 54). The harmonic shift is carried from
+       within 11.2 ppm at typ (code 50), 19.1 ppm at slow (code 37) and
+       6.0 ppm at fast (code 54). The harmonic shift is carried from
        the block runs' harmonic currents.
    * - R6
      - The CI run cost 360 to 710 CPU-minutes, and one trim run passed the
@@ -80,9 +80,10 @@ Findings of the first review
        time steps, and the oscillator bench holds each tank noise sample for
        200 ps so that it does not cut every step.
      - Every bench prints its steps. osc: about 228,800 steps a corner, about
-       20 CPU-minutes. trim: 27.8, 19.0 and 30.6 CPU-minutes (typ, slow,
-       fast). push: 19.1 CPU-minutes. quad: about 150,000 steps and 4.3
-       CPU-minutes a sample. CI took CI_TIME s of wall time on eight cores.
+       20 CPU-minutes. trim: 28.6, 21.3 and 31.8 CPU-minutes (typ, slow,
+       fast). push: 20.6 CPU-minutes. quad: about 150,000 steps and 5.6 to
+       7.3 CPU-minutes a sample. CI took 2,085 s of wall time on eight
+       cores.
    * - R7
      - A frequency window read while the amplitude still settles is up to about
        110 ppm off.
@@ -90,9 +91,9 @@ Findings of the first review
      - Each transistor point is accepted only when two consecutive windows agree
        within 2 ppm and the amplitude still to settle leaves under 2 ppm (G5),
        and prints both.
-     - trim bench at every corner: residuals within 0.42 ppm, amplitude
-       bounds within 1.8 ppm. Recorded run with the points' step halved to
-       2.5 ps (`make halving`, typ): the drift moved by 0.3 and 0.8 ppm.
+     - trim bench at every corner: residuals within 0.36 ppm, amplitude
+       bounds within 1.07 ppm. Recorded run with the points' step halved to
+       2.5 ps (`make halving`, typ): the drift moved by 0.4 and 0.7 ppm.
    * - R8
      - The OTA slews vtail across the start-up window faster than the oscillation
        can grow, so the envelope overshoots by 40 to 75 %.
@@ -118,7 +119,7 @@ Findings of the first review
      - In idle the string, the bias and vtail are off and no device conducts
        from vdd.
      - osc bench, transient before enable: idle current 0.069, 0.002 and
-       FAST_IDLE uA (typ, slow, fast). The fast corner's figure is the
+       2.74 uA (typ, slow, fast). The fast corner's figure is the
        subthreshold leakage of the core tails at 70 C with vtail at ground.
    * - R11
      - A 24-bit count wraps every 7 ms, and a subtraction in the wrong width
@@ -195,7 +196,8 @@ Findings on the first circuit
      - Same as F1.
      - trim bench: at 70 C the core's conductance follows vtail with 0.67,
        0.57 and 0.76 of its sensitivity at 27 C; the balances at the searched
-       code lie within 0.3 % of the loop's plane after their check.
+       code are checked against the loop's plane and redone where they miss
+       it by more than 0.5 %.
    * - F3
      - The block runs' loop balanced at 0.436 V where the whole circuit
        settled at 0.398 V.
@@ -206,8 +208,12 @@ Findings on the first circuit
        common-mode second harmonic at the tank nodes was measured at
        0.55 mV and ruled out.
      - trim bench: each point's amplitude against the block runs' plane,
-       -0.56 to +0.08 % at every corner. Recorded osc runs at the searched
-       code 50 at 0, 27 and 70 C (typ): OSC_CODE50.
+       -0.61 to +0.01 % at every corner. Recorded osc runs at the searched
+       code 50 at 0, 27 and 70 C (typ) settled at 401.4, 397.4 and
+       389.9 mV against the points' 400.6, 397.0 and 389.8 mV, and moved by
+       -12 and -75 ppm from 27 C against the points' -27.7 and -75.5 ppm.
+       The osc bench reads its frequency over 100 ns at 20 ps steps and
+       prints it to about 4 ppm.
    * - F4
      - The quad bench searched each sample's code on block runs that drew
        other mismatch numbers than the sample's transient.
@@ -283,7 +289,7 @@ Findings on the revised plan
      - A point is accepted when the amplitude still to settle, extrapolated
        from three windows, times the frequency's sensitivity to amplitude
        (from two block runs balanced at 5 % apart) leaves under 2 ppm.
-     - trim bench: sensitivities of 15 to 24 ppm for each percent, amplitude
-       bounds within 1.8 ppm at every point, points of 136,000 to 176,000
+     - trim bench: sensitivities of 7 to 26 ppm for each percent, amplitude
+       bounds within 1.07 ppm at every point, points of 72,000 to 220,000
        steps.
 

@@ -18,7 +18,7 @@ namespace eval blocks {
     variable core_settle_cycles 2
     variable core_cycles 3
     # The hold node settles within a few ns, but the OTA's mirror and source
-    # nodes, at 0.18 uA a side, take about 18 ns for each factor of e. The
+    # nodes, at 0.35 uA a side, take 14 to 18 ns for each factor of e. The
     # loop's runs therefore settle for 120 ns before they are read.
     variable aac_settle 120e-9
     variable aac_cycles 6

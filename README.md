@@ -44,8 +44,8 @@ is listed, with its reason, in signoff/pending.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Drift from 0 to 70 C after trim | within ±200 ppm | +107.7 ppm (typ -75.4, fast -99.5) | slow | schematic, not extracted | trim bench |
-| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 299.7 ppm | typ | schematic | push bench |
+| Drift from 0 to 70 C after trim | within ±200 ppm | +107.8 ppm (typ -75.5, fast -100.1) | slow | schematic, not extracted | trim bench |
+| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 299.8 ppm | typ | schematic | push bench |
 | Start-up to 90 % of the amplitude | under 2 us | 992 ns | fast | schematic | osc bench |
 | Quadrature error, sigma over mismatch | under 1.5 degrees | 0.64 degrees | typ, 20 samples | schematic | quad bench |
 | Differential amplitude, tank I | 340 to 460 mV | 374.3 and 418.9 mV | slow, fast | schematic | osc bench |
@@ -55,7 +55,7 @@ is listed, with its reason, in signoff/pending.
 | Phase of Q against I, from enable | 85 to 95 degrees | 90.8 degrees | typ | schematic | osc bench |
 | Phase of Q against I, from the wrong mode | 85 to 95 degrees | -90.0 degrees (not met; typ 90.0, slow 90.1) | fast | schematic | osc bench |
 | Envelope overshoot after enable | under 20 % | 5.1 % | slow | schematic | osc bench |
-| Model against transistors | under 80 ppm | FAST_MODEL ppm (typ 11.1, slow 19.0) | fast | model and schematic | trim bench |
+| Model against transistors | under 80 ppm | 19.1 ppm (typ 11.2, fast 6.0) | slow | model and schematic | trim bench |
 | Drift on the model (stretch) | within ±120 ppm | -94.1 ppm (typ -64.3, slow +88.7) | fast | model | trim bench |
 | Logic bench, flow slack and violations | | not built | | | |
 
@@ -69,23 +69,25 @@ which follows the core's conductance and is what trims the tank.
 | Own susceptance change, 0 to 70 C | within ±40 uS | +24.1 uS | -10.1 uS | +34.8 uS |
 | Own susceptance curvature | under 2 uS | 1.14 uS | 3.97 uS (not met) | -0.14 uS |
 | Conductance against vtail at 70 C, share of 27 C | at least 0.5 | 0.67 | 0.57 | 0.76 |
-| Whole circuit against the block runs' amplitude | within 1 % | -0.29 % | +0.08 % | -0.56 % |
-| Tail margin over saturation at 70 C | at least 50 mV | 249 mV | 19 mV (not met) | 421 mV |
+| Whole circuit against the block runs' amplitude | within 1 % | -0.32 % | -0.17 % | -0.61 % |
+| Tail margin over saturation at 70 C | at least 50 mV | 249 mV | 19.2 mV (not met) | 421 mV |
 | Stage compression kappa (stage bench, recorded run) | 0.3 or less | 0.45 (not met) | 0.43 (not met) | 0.45 (not met) |
 
-The points of the trim bench settle within 0.4 ppm between windows, and the
-amplitude still to settle leaves at most 1.8 ppm at any corner. The quad bench
-lands the 20 samples' searches between codes 46 and 53 and prints the same
-threshold shift of a core tail from a block run and from the transient. The
+The points of the trim bench settle within 0.36 ppm between windows, and the
+amplitude still to settle leaves at most 1.07 ppm at any corner. The quad bench
+lands the 20 samples' searches between codes 47 and 53, and every sample prints
+the same threshold shift of a core tail from a block run and from the
+transient. The
 coupling step from code 31 to 32 has a sigma of 0.54 LSB over 20 samples, just
 over the aim of 0.5 LSB (a stretch row of the project's own).
 
 The whole oscillator draws 2.42 mA at code 32 at the typical corner, and the
-trim bench's points draw 2.2 to 3.2 mA from 0 to 70 C at the searched code.
+trim bench's points draw 2.1 to 4.1 mA over the corners from 0 to 70 C at the
+searched code. CI took 2,085 s of wall time on eight cores.
 The recorded runs of the amplitude loop's stability, the crossed corners and
 the step halving are in doc/ (see "Amplitude loop stability" and "Crossed
 corners"). Halving the points' step to 2.5 ps moved the typical corner's drift
-by 0.3 and 0.8 ppm (`make halving` against the CI run).
+by 0.4 and 0.7 ppm (`make halving` against the CI run).
 
 ## Tools
 
