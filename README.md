@@ -77,16 +77,14 @@ The points of the trim bench settle within 0.36 ppm between windows, and the
 amplitude still to settle leaves at most 1.07 ppm at any corner. The quad bench
 lands the 20 samples' searches between codes 47 and 53, and every sample prints
 the same threshold shift of a core tail from a block run and from the
-transient. The
-coupling step from code 31 to 32 has a sigma of 0.54 LSB over 20 samples, just
+transient. The coupling step from code 31 to 32 has a sigma of 0.54 LSB over 20 samples, just
 over the aim of 0.5 LSB (a stretch row of the project's own).
 
 The whole oscillator draws 2.42 mA at code 32 at the typical corner, and the
 trim bench's points draw 2.1 to 4.1 mA over the corners from 0 to 70 C at the
 searched code. CI took 2,085 s of wall time on eight cores.
-The recorded runs of the amplitude loop's stability, the crossed corners and
-the step halving are in doc/ (see "Amplitude loop stability" and "Crossed
-corners"). Halving the points' step to 2.5 ps moved the typical corner's drift
+The recorded runs of the amplitude loop's stability and of the crossed corners
+are in doc/ (see "Amplitude loop stability" and "Crossed corners"). Halving the points' step to 2.5 ps moved the typical corner's drift
 by 0.4 and 0.7 ppm (`make halving` against the CI run).
 
 ## Tools
