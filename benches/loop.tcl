@@ -46,9 +46,7 @@ set lines [blocks::prefix "vtail capacitance" $supply]
 lappend lines "vvdd vdd 0 {supply}" "vvss vss 0 0" "ven en 0 {supply}" \
     "vip ip 0 {supply}" "vin in 0 {supply}" "vqp qp 0 {supply}" "vqn qn 0 {supply}" \
     "vtl vtail 0 dc $vtail ac 1" "iib vdd ibias $blocks::ibias"
-for {set bit 0} {$bit < 6} {incr bit} {
-    lappend lines "vb$bit b$bit 0 [expr {($code >> $bit) & 1 ? "{supply}" : 0}]"
-}
+lappend lines {*}[blocks::bit_sources $code]
 lappend lines {*}[blocks::instances {xcore top xaac top xbias top}] {*}[blocks::top_loads] \
     ".control" "set num_threads=1" "option temp=$room" "ac lin 1 1e6 1e6" \
     "let c_vtail = -imag(i(vtl)) / (2 * pi * 1e6)" "echo c_vtail = \$&c_vtail" "echo run_complete" ".endc"

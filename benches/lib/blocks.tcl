@@ -370,6 +370,24 @@ proc blocks::tank {temperatures {supply ""}} {
     return $result
 }
 
+# Code bits of a driven run, each from a source at the supply or ground
+proc blocks::bit_sources {code} {
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "vb$bit b$bit 0 [expr {($code >> $bit) & 1 ? "{supply}" : 0}]"
+    }
+    return $lines
+}
+
+# Model entry from a balanced core run
+# The entry keeps the raw admittance and adds the core's capacitance at code 0
+# and the coupling current's share of the susceptance.
+proc blocks::model_entry {core vtail slope drive c_devices} {
+    set omega [expr {2 * $model::pi * $drive}]
+    return [dict merge $core [dict create vtail $vtail loss_per_vtail $slope drive $drive \
+        capacitance $c_devices coupling [expr {[dict get $core b] - $omega * $c_devices}]]]
+}
+
 # Driven block run deck
 # The four tank nodes follow sources in quadrature (Q leads I by 90 degrees)
 # around the supply, and vtail is held by a source. The core deck carries the
@@ -402,11 +420,7 @@ proc blocks::drive_deck {name kind run} {
         lappend live xaac top xbias top
     }
     if {$kind eq "core"} {
-        set code [dict get $run code]
-        for {set bit 0} {$bit < 6} {incr bit} {
-            set level [expr {($code >> $bit) & 1 ? "{supply}" : 0}]
-            lappend lines "vb$bit b$bit 0 $level"
-        }
+        lappend lines {*}[bit_sources [dict get $run code]]
         lappend live xcore top
     }
     lappend lines {*}[instances $live]
@@ -774,8 +788,7 @@ proc blocks::balances {runs params {tolerance ""}} {
 }
 
 # Model entries from the balanced core runs of one temperature
-# Each entry keeps the raw admittance and adds the core's capacitance at code 0
-# and the coupling current's share of the susceptance.
+# The lowest code's susceptance gives the devices' capacitance for every code.
 proc blocks::core_entries {balanced drives} {
     set codes [lsort -integer [dict keys $balanced]]
     set lowest [lindex $codes 0]
@@ -784,10 +797,7 @@ proc blocks::core_entries {balanced drives} {
     set result {}
     foreach code $codes {
         lassign [dict get $balanced $code] vtail - core slope
-        set omega [expr {2 * $model::pi * [dict get $drives $code]}]
-        dict set result $code [dict merge $core [dict create vtail $vtail loss_per_vtail $slope \
-            drive [dict get $drives $code] \
-            capacitance $c_devices coupling [expr {[dict get $core b] - $omega * $c_devices}]]]
+        dict set result $code [model_entry $core $vtail $slope [dict get $drives $code] $c_devices]
     }
     return $result
 }
@@ -991,10 +1001,7 @@ proc blocks::at_code {params code {options {}}} {
     }
     foreach t $temperatures {
         lassign [dict get $balanced [list $code $t]] vtail - core slope
-        set omega [expr {2 * $model::pi * [dict get $drive $t]}]
-        set c_devices [dict get $params core $lowest $t capacitance]
-        set entry [dict merge $core [dict create vtail $vtail loss_per_vtail $slope drive [dict get $drive $t] \
-            capacitance $c_devices coupling [expr {[dict get $core b] - $omega * $c_devices}]]]
+        set entry [model_entry $core $vtail $slope [dict get $drive $t] [dict get $params core $lowest $t capacitance]]
         dict set params core $code $t [with_residual $entry $code $t]
     }
     return $params

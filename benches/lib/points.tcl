@@ -122,18 +122,11 @@ proc points::sensitivity {params code temperature start label} {
             vtail_starts [list $vtail [expr {$vtail + 0.005 * $supply}]]]
     }
     set balanced [blocks::balances $runs $params]
-    set omega [expr {2 * $model::pi * $frequency}]
-    set base [model::core_at $params $code $temperature]
     set c_devices [model::core_capacitance $params $temperature]
-    dict set base capacitance $c_devices
     set frequencies {}
     foreach tag {base more} {
-        set run [lindex [dict get $balanced [list $code $temperature $tag]] 2]
-        set entry $base
-        foreach field {g d2 c2 d3 c3 amplitude} {
-            dict set entry $field [dict get $run $field]
-        }
-        dict set entry coupling [expr {[dict get $run b] - $omega * $c_devices}]
+        lassign [dict get $balanced [list $code $temperature $tag]] run_vtail - run slope
+        set entry [blocks::model_entry $run $run_vtail $slope $frequency $c_devices]
         set trial $params
         dict set trial core [dict create $code [dict create $temperature $entry]]
         lappend frequencies [model::frequency $trial $code $temperature]
