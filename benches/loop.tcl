@@ -116,7 +116,7 @@ for {set i 0} {$i < 100} {incr i} {
 set crossover [expr {sqrt($low * $high)}]
 set margin [expr {180.0 + [lindex [loop_gain $crossover] 1] * 180.0 / $model::pi}]
 
-report::source "block runs of the schematic cells at code $code and $room C, with the loop gain built from them"
+report::source "block runs of the cells ([blocks::core_view] core) at code $code and $room C, with the loop gain built from them"
 report::figure kappa $kappa %.3f
 report::figure envelope_pole_mhz [expr {$pole_envelope / (2 * $model::pi) / 1e6}] %.2f
 report::figure c_vtail_pf [expr {1e12 * $c_vtail}] %.3f

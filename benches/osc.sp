@@ -78,7 +78,8 @@ alterparam inoise = $&sigma
 
 * run from enable
 reset
-save v(ip) v(in) v(qp) v(qn) i(vdd) v(xosc.vtail) v(xosc.xcore.xcorei.sp)
+* the extracted core is flat, so its I stage's sp net is xcorei_sp
+save v(ip) v(in) v(qp) v(qn) i(vdd) v(xosc.vtail) v(xosc.xcore.xcorei_sp)
 tran 20p 3.02u 0 20p
 let steps1 = length(time)
 set steps_enable = $&steps1
@@ -162,7 +163,7 @@ echo "vtail_v = $&vtail_v"
 
 * lowest drain-source voltage of the core tail, and its margin over the
 * saturation voltage that the kit's model gives at the regulated vtail
-meas tran vdsmin min v(xosc.xcore.xcorei.sp) from=2.92u to=3.02u
+meas tran vdsmin min v(xosc.xcore.xcorei_sp) from=2.92u to=3.02u
 let tail_vds_min_mv = 1e3*vdsmin
 echo "tail_vds_min_mv = $&tail_vds_min_mv"
 set vdsmin_value = $&vdsmin

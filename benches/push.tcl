@@ -28,7 +28,7 @@ foreach supply $supplies {
 }
 
 # transistor points at both supplies
-report::source "schematic transistors of the whole circuit (tnull_osc) at code $code and $room C, settled from the block runs' state"
+report::source "transistors of the whole circuit (tnull_osc, [blocks::core_view] core) at code $code and $room C, settled from the block runs' state"
 set outcome [points::run_set $code $entries {}]
 set frequencies {}
 foreach {label - - supply} $entries {

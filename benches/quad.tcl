@@ -27,7 +27,7 @@ set code [report::searched_code $params \
     "production search on the first-cut Tcl tank model, fed by this sample's block runs"]
 
 # one transient of the whole circuit
-report::source "schematic transistors of the whole circuit (tnull_osc) at code $code and $room C,\
+report::source "transistors of the whole circuit (tnull_osc, [blocks::core_view] core) at code $code and $room C,\
     [format %.0f [expr {$stop * 1e9}]] ns at [format %.0f [expr {$step * 1e12}]] ps from the block runs' state, last [format %.0f [expr {$points::window * 1e9}]] ns"
 set outcome [points::run_set $code [list transient $params $room [blocks::setting vdd]] \
     [dict create step $step stop $stop rounds 0]]

@@ -40,9 +40,9 @@ if {!$blocks::loop_ready} {
 # block runs
 set params [report::block_runs $block_temperatures $codes]
 if {$blocks::loop_ready} {
-    blocks::say "block runs of the schematic cells at this corner (core with the amplitude loop and the top's wire loads):"
+    blocks::say "block runs of the cells at this corner ([blocks::core_view] core, with the amplitude loop and the top's wire loads):"
 } else {
-    blocks::say "block runs of the schematic cells at this corner (core with the top's wire loads, fixed amplitude):"
+    blocks::say "block runs of the cells at this corner ([blocks::core_view] core, with the top's wire loads, fixed amplitude):"
 }
 foreach code $codes {
     foreach t $block_temperatures {
@@ -58,7 +58,21 @@ foreach code $codes {
 }
 
 # production search on the model
-set code [report::searched_code $params "first-cut Tcl tank model fed by the block runs above"]
+# The model interpolates the core between the codes that it holds, and the
+# drawn core's coupling does not follow a smooth curve between 0, 32 and 63. The
+# searched code's own block runs therefore join the model and the search runs
+# again, until it returns a code that the model holds (three rounds at most).
+report::source "first-cut Tcl tank model fed by the block runs above"
+set code [dict get [search::run [list model::frequency $params] 0 blocks::say] code]
+for {set round 1} {$round <= 3 && ![dict exists $params core $code]} {incr round} {
+    blocks::say "search round $round: block runs at code $code join the model"
+    if {[catch {blocks::at_code $params $code} params]} {
+        report::fail "block runs at code $code: $params"
+        report::finish
+    }
+    set code [dict get [search::run [list model::frequency $params] 0 blocks::say] code]
+}
+report::figure code $code %d
 
 # block runs at the searched code
 # They join the model's samples, so the sweep and the points below start from
@@ -77,7 +91,7 @@ set model_changes [model::drift $params $code {0 70}]
 if {!$blocks::loop_ready} {
     report::finish
 }
-report::source "schematic transistors of the whole circuit (tnull_osc) at code $code, settled from the block runs' state"
+report::source "transistors of the whole circuit (tnull_osc, [blocks::core_view] core) at code $code, settled from the block runs' state"
 set entries {}
 foreach t $point_temperatures {
     lappend entries ${t}c $params $t [blocks::setting vdd]
@@ -129,7 +143,7 @@ if {[dict size $frequencies] == [llength $point_temperatures]} {
     report::figure drift_min_ppm $low %.2f
     blocks::say [format "change from 27 C: transistors %+.1f and %+.1f ppm, model %+.1f and %+.1f ppm at 0 and 70 C" \
         {*}$changes {*}$model_changes]
-    report::source "model against schematic transistors, change from 27 C to 0 C and to 70 C"
+    report::source "model against transistors ([blocks::core_view] core), change from 27 C to 0 C and to 70 C"
     report::figure model_error_ppm [measure::model_error $model_changes $changes] %.2f
 }
 

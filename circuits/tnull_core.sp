@@ -49,14 +49,16 @@ xcorei ip in in ip vtail vss tnull_core_stage units=157 rl=0.590u rw=4u
 xcoreq qp qn qn qp vtail vss tnull_core_stage units=157 rl=0.590u rw=4u
 
 * coupling gate resistors
-* 1.6 kohm lags the coupling with the array's gate capacitance, which gives the
-* wanted mode (Q leads I) enough loop gain over the other that a wrong-mode start
-* at code 32 recovers at the fast corner, where the stage compresses most
+* 1.55 um of rppd (about 0.5 kohm) lags the coupling with the array's gate lines
+* (about 45 fF drawn), which gives the wanted mode (Q leads I) enough loop gain
+* over the other that a wrong-mode start at code 32 recovers at the fast corner.
+* The drawn lines' capacitance is ten times the gates', so the resistor is sized
+* on the extracted core for the lag that the schematic core was designed with.
 * A larger lag moves the null above code 56 at the fast corner.
-xrbp qn gbp vss rppd w=1u l=5.992u
-xrbn qp gbn vss rppd w=1u l=5.992u
-xrdp ip gdp vss rppd w=1u l=5.992u
-xrdn in gdn vss rppd w=1u l=5.992u
+xrbp qn gbp vss rppd w=1u l=1.55u
+xrbn qp gbn vss rppd w=1u l=1.55u
+xrdp ip gdp vss rppd w=1u l=1.55u
+xrdn in gdn vss rppd w=1u l=1.55u
 
 * bit switches, shared by both arrays
 xs0 b0 g0 vtail en vss tnull_core_switch

@@ -16,8 +16,6 @@ xwip ip vss cparasitic c=20f
 xwin in vss cparasitic c=20f
 xwqp qp vss cparasitic c=20f
 xwqn qn vss cparasitic c=20f
-* vtail: 300 um of Metal2 along the tail rows, 0.1 fF/um
-xwtail vtail vss cparasitic c=30f
 * nbias: 100 um of Metal2
 xwbias nbias vss cparasitic c=10f
 .ends tnull_osc

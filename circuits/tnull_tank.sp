@@ -10,7 +10,8 @@ rn lossn n 3.77 topmetal2
 .model topmetal2 r tc1=3.8e-3 tnom=27
 
 * single-ended MIMs, four times the area of one differential MIM for half the mismatch
-* 1.68 pF each, which puts code 32 at 2.40 GHz with the core, detector and wire loads
-xcp p vss cap_cmim w=33.4u l=33.4u
-xcn n vss cap_cmim w=33.4u l=33.4u
+* 1.47 pF each, which puts code 32 at 2.40 GHz with the extracted core, the detector
+* and the wire loads; the drawn core adds 0.21 pF to each node against its schematic
+xcp p vss cap_cmim w=31.2u l=31.2u
+xcn n vss cap_cmim w=31.2u l=31.2u
 .ends tnull_tank

@@ -107,6 +107,42 @@ proc blocks::netlist_cells {} {
     return $result
 }
 
+# Names inside the core of its I stage's sp net and of one of its tails
+# The schematic core is hierarchical (xcorei.sp, xcorei.xtp); the extracted one is
+# flat, with the net as xcorei_sp and the tail as whichever device has vtail on its
+# gate and that net on a channel terminal.
+proc blocks::core_probe {what} {
+    variable core_probes
+    if {![info exists core_probes]} {
+        set handle [open [setting netlist] r]
+        set text [read $handle]
+        close $handle
+        set core_probes [dict create sp xcorei.sp tail xcorei.xtp]
+        set inside ""
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            set first [lindex $words 0]
+            if {$first eq ".subckt"} {
+                set inside [lindex $words 1]
+            } elseif {$first eq ".ends"} {
+                set inside ""
+            } elseif {$inside eq "tnull_core" && [string match x* $first]} {
+                lassign [lrange $words 1 3] drain gate source
+                if {$gate eq "vtail" && "xcorei_sp" in [list $drain $source]} {
+                    set core_probes [dict create sp xcorei_sp tail $first]
+                    break
+                }
+            }
+        }
+    }
+    return [dict get $core_probes $what]
+}
+
+# View of the core that the netlist holds
+proc blocks::core_view {} {
+    return [expr {[core_probe sp] eq "xcorei_sp" ? "extracted" : "schematic"}]
+}
+
 # Lines of the top level, continuations joined
 proc blocks::top_lines {{path ""}} {
     variable root
@@ -427,7 +463,7 @@ proc blocks::drive_deck {name kind run} {
     if {$kind eq "core"} {
         lappend lines {*}[top_loads]
         set stop [expr {($core_settle_cycles + $core_cycles) / $frequency}]
-        set saves "v(ip) v(in) v(qp) v(qn) i(vip) i(vin) i(vqp) i(vqn) v(xcore.xcorei.sp)"
+        set saves "v(ip) v(in) v(qp) v(qn) i(vip) i(vin) i(vqp) i(vqn) v(xcore.[core_probe sp])"
     } else {
         set stop [expr {$aac_settle + $aac_cycles / $frequency}]
         set saves "i(vtl) v(xaac.hold)"
@@ -438,9 +474,9 @@ proc blocks::drive_deck {name kind run} {
     if {$kind eq "core"} {
         # read the core tail's saturation voltage at this vtail from the kit's model
         lappend lines "op" \
-            "let tail_vdss = @n.xcore.xcorei.xtp.nsg13_lv_nmos\[vdss\]" \
+            "let tail_vdss = @n.xcore.[core_probe tail].nsg13_lv_nmos\[vdss\]" \
             "echo tail_vdss = \$&tail_vdss" \
-            "let tail_delvto = @n.xcore.xcorei.xtp.nsg13_lv_nmos\[delvto\]" \
+            "let tail_delvto = @n.xcore.[core_probe tail].nsg13_lv_nmos\[delvto\]" \
             "echo tail_delvto = \$&tail_delvto"
     }
     lappend lines \

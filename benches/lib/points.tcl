@@ -185,7 +185,7 @@ proc points::deck {name code temperature supply start options} {
         ".control" \
         "set num_threads=1" \
         "option temp=$temperature" \
-        "save v(ip) v(in) v(qp) v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd) v(xosc.xcore.xcorei.sp)"
+        "save v(ip) v(in) v(qp) v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd) v(xosc.xcore.[blocks::core_probe sp])"
 
     if {$settle} {
         # stop at each check and compare two windows of whole cycles
@@ -253,9 +253,9 @@ proc points::deck {name code temperature supply start options} {
     lappend lines \
         "let steps = length(time)" \
         "echo steps_run = \$&steps" \
-        "let tail_delvto = @n.xosc.xcore.xcorei.xtp.nsg13_lv_nmos\[delvto\]" \
+        "let tail_delvto = @n.xosc.xcore.[blocks::core_probe tail].nsg13_lv_nmos\[delvto\]" \
         "echo tail_delvto = \$&tail_delvto" \
-        "wrdata $name.txt v(ip)-v(in) v(qp)-v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd) v(xosc.xcore.xcorei.sp)" \
+        "wrdata $name.txt v(ip)-v(in) v(qp)-v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd) v(xosc.xcore.[blocks::core_probe sp])" \
         "echo run_complete" \
         ".endc"
     return [blocks::write_deck [blocks::path $name.sp] $lines]

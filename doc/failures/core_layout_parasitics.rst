@@ -1,0 +1,48 @@
+Drawn core with heavy source, drain and gate lines
+==================================================
+
+The first drawn core passed DRC and LVS, but its extracted netlist put 190 fF of
+wiring on the I core stage's sp node, 270 fF on each tank node (123 fF of it
+between ip and in) and 73 to 94 fF on each coupling gate line. The schematic
+core carries about 80 fF of device capacitance on each split source and about
+5 fF on each gate line. Those figures are the sums of the wiring capacitors in
+the netlist that `signoff extract` wrote for that layout.
+
+Cause
+-----
+
+The first floor plan stacked every line in one band above the tail row: the
+sixteen source lines at 1 um pitch, then a single pair row 420 um long with its
+drain and gate lines side by side above it. Every tail stub to an sn line crossed
+all the sp lines, the core's sp and sn lines ran 600 um next to each other, and
+the pair row's length set the length of the drain and gate lines. The coupling
+bits' source lines ran from their tail blocks near the axis to pair blocks and
+resistors up to 100 um away.
+
+Fix
+---
+
+The layout script now draws:
+
+- the core's sp line under the tail row and its sn line over it, so that the
+  tail row lies between them;
+- the core's pairs in two outer rows just above the core's lines, and the bits'
+  pairs in a centre row over the bits' tail blocks, each row with its drain lines
+  above it and the ip and in lines 1.4 um apart;
+- the bits' source lines between the core's sn line and the centre row, shielded
+  from the core's sn line by a grounded line, because the arrays are wired in
+  opposite senses and a coupling to the core's sources unbalanced them
+  (1.03 % and -0.66 degree between the I and Q couplings without the shield,
+  0.32 % and -0.10 degree with it, ratio deck at the typical corner);
+- the coupling gate lines 0.2 um wide and 2 um from every other line.
+
+This brought the I core stage's sp node to 121 fF, each tank node to 174 fF
+(51 fF between ip and in) and each gate line to 46 fF. The gate lines still
+carry about ten times the gates' capacitance, and with the 1.6 kohm gate
+resistors the coupling lagged its drive by 38 degrees at code 63 against the
+6.6 degrees that the schematic core was designed with. The ratio deck gave 9.8
+and 1.6 degrees with 1.5 and 0.75 um of rppd, and the resistors are now 1.2 um
+long (about 0.4 kohm), which gives 6.8 degrees on the extracted core at the
+typical corner. The tank MIMs shrank from 33.4 to 31.2 um a side, because the
+drawn core adds 1.62 mS of susceptance at 2.4 GHz against its schematic (an AC
+run of the core alone at code 32 and vtail 0.55 V, typical corner).

@@ -87,6 +87,34 @@ The recorded runs of the amplitude loop's stability and of the crossed corners
 are in doc/ (see "Amplitude loop stability" and "Crossed corners"). Halving the points' step to 2.5 ps moved the typical corner's drift
 by 0.4 and 0.7 ppm (`make halving` against the CI run).
 
+## Layout of the core
+
+tnull_core is drawn by layout/tnull_core.tcl, a Magic script that places the
+kit's sg13_lv_nmos, sg13_lv_pmos, rhigh and rppd devices from their generators
+and wires them. The block measures 681 by 58 um inside a ptap guard ring, with
+every port labelled on metal in the top cell. `make layout` builds
+build/layout/tnull_core.gds, adds the EXTBlock and nSD layers that Magic leaves
+out of its resistors (layout/resistor_layers.py), extracts it with
+`signoff extract` and merges each device's parallel fingers
+(layout/merge.tcl). Every bench of both configurations simulates that netlist,
+which holds the schematic's 86 transistors with the layout's wiring capacitance.
+
+![Drawn core](doc/tnull_core_layout.png)
+
+The I half lies above the horizontal axis and the Q half below it as its mirror
+image. From the axis outwards each half holds:
+
+| Band | Content |
+|---|---|
+| gate lines | vtail and the six switched tail gates on Metal2, the core's sp line on Metal4 over them |
+| tail row | one row of 0.3/1 um fingers for the core and all six bits, each stage split into two blocks at equal distances from the row's centre, bit 0 on the centre, a dummy block at each end, and a substrate strip along the row |
+| source lines | the core's sn line, a grounded shield, then the bits' sp and sn lines |
+| pair rows | the core's pairs in two outer rows and the bits' pairs in a centre row, each pair interdigitated in ABBA groups, with the degeneration resistors, and the coupling gate resistors at the centre row's left end |
+| drain and gate lines | ip and in over each pair row, swapped between the left and right outer rows, and the coupling gate lines 1.3 um from them |
+
+The bit switches sit in a column at the right end, where risers join the two
+halves' gate lines.
+
 ## Tools
 
 The project needs these tools on the machine:
@@ -96,18 +124,23 @@ The project needs these tools on the machine:
 | `signoff` | The project's sign-off command. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is in signoff/pending. |
 | ngspice 45 | Every simulation, with the kit's OSDI models. |
 | IHP SG13G2 under `PDK_ROOT` | Device models (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim). |
-| tclsh 8.6 with tcllib | The command benches, the first-cut model and the project's own tests. |
+| tclsh 8.6 with tcllib | The command benches, the first-cut model, the layout's netlist merge and the project's own tests. |
+| Magic 8.3 | Draws the core from layout/tnull_core.tcl with the kit's device generators. |
+| KLayout's Python module (`$PYTHON_EXE`) | Adds the resistor layers that Magic leaves out of its GDS, and plots the layout. |
 | GNU make | The entry points below. |
 
-`.ci/run` installs tclsh, tcllib and make from Debian's packages where they are
-missing. ngspice, the kit and signoff must already be installed.
+`.ci/run` installs tclsh, tcllib and make from Debian's packages and the klayout
+module from PyPI where they are missing. ngspice, Magic, the kit and signoff must
+already be installed.
 
 ## Getting started
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the whole oscillator from enable at the typical corner and prints its figures (`CORNER=slow` or `fast` for the others). |
-| `make test` | Runs what CI runs: the project's own tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
+| `make layout` | Draws the core into build/layout/tnull_core.gds, extracts it with `signoff extract` and merges each device's parallel fingers into build/layout/tnull_core.spice, the netlist that every bench simulates. |
+| `make test` | Runs what CI runs: the project's own tests, the layout, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
+| `make plots` | Writes doc/tnull_core_layout.png from the drawn core. |
 | `make stage`, `make aac`, `make loop` | Run the block benches of one core stage, of the amplitude loop's balance and of the loop's stability at every corner. |
 | `make crossed` | Runs the block benches at the crossed corners, and the whole oscillator at the fast process and 0 C (see "Crossed corners" in doc/). |
 | `make halving` | Runs the trim bench at the typical corner with the transistor points' step halved to 2.5 ps. |
@@ -128,6 +161,7 @@ with the kit's resistor and MIM corners) and prints its number of time steps.
 | aac | deck | The amplitude loop alone, loaded by the core and tanks, with stepped drive amplitudes | amp_balance_mv, vtail_balance_v, idle_ua, slew_v_per_us |
 | loop | Tcl | Block runs at code 32 and the corner's temperature, and the amplitude loop's gain built from them (see "Amplitude loop stability" in doc/) | crossover_mhz, phase_margin_deg, kappa, envelope_pole_mhz |
 | step | deck | The core's tank nodes driven at 0.4 V in quadrature, the coupling current at codes 0, 31, 32 and 63 | step_lsb |
+| ratio | deck (core configuration) | The extracted core's tank nodes driven at 0.4 V in quadrature through 50 ohm, vtail from a bench bias, at codes 0, 63 and the typical corner's searched code | m_full, iq_gain_full_pct, iq_phase_full_deg, iq_gain_code_pct, iq_phase_code_deg, lag_full_deg, lag_code_deg |
 
 The oscillator bench uses trapezoidal steps of exactly 20 ps, because the Gear
 method damps the tank. The trapezoidal rule lowers the simulated frequency by a
@@ -153,7 +187,8 @@ fails unless they agree.
 | Folder | Content |
 |---|---|
 | circuits/ | One subcircuit a file, with the reason for each size beside the device. tnull_osc.sp is the top that the benches include. |
+| layout/ | tnull_core.tcl, the Magic script that draws the core, with resistor_layers.py and merge.tcl, the two steps after it. |
 | benches/ | ngspice decks and the Tcl command benches, with their shared code in benches/lib/, and crossed.toml, the crossed corners that `make crossed` runs outside CI. |
-| signoff/ | The configurations of the whole oscillator (kind models) and of the drawn core (kind analog, no layout yet), the copies of the locked limits, and the pending list. |
-| tests/ | The project's own tests of its measurement and model code, with inputs in tests/cases/. |
-| doc/ | The design review table, the amplitude loop's stability, the crossed corners, and a note for each design failure met. |
+| signoff/ | The configurations of the whole oscillator (kind models) and of the drawn core (kind analog), the copies of the locked limits, and the pending list. |
+| tests/ | The project's own tests of its measurement, model and layout code, with inputs in tests/cases/, and the planted faults in tests/faults/. |
+| doc/ | The design review table, the amplitude loop's stability, the crossed corners, the layout plot with its generator, and a note for each design failure met. |
