@@ -7,9 +7,10 @@ and the plan was fixed before the circuits were drawn up. A second set of cases,
 found later by reading the plan and the specification, is listed after it.
 A review of the first circuit and a review of the revised plan followed, and
 their findings are listed last. The last column names the bench and corner that
-covers each finding and the figure it gave. Figures come from the schematic
-cells of this revision (no layout yet), in the CI run of `make test` unless the
-row names a recorded run.
+covers each finding and the figure it gave. The rows S1 and G3 give the
+extracted core's figures from the CI run of `make test` on this revision. The
+other rows give the schematic core's figures from the CI run of revision
+7b479c4, before the core was drawn, unless the row names a recorded run.
 
 Findings of the first review
 ----------------------------
@@ -147,10 +148,19 @@ Cases of the second review
        asks for the extracted core. Layout capacitance at the degenerated sources
        and coupling gates moves the null by codes that the search would not see.
      - serious
-     - Not built yet. When the core is drawn, the trim bench must take the
-       extracted core for its block runs and for its transistor points at every
-       corner.
-     - Both drift rows stay in the pending list until then.
+     - The core is drawn (layout/tnull_core.tcl), and every bench of the whole
+       oscillator, the trim bench's block runs among them, simulates its
+       extracted netlist with each device's fingers merged. The search's model
+       takes block runs at the code that it finds and searches again until the
+       code is one that it holds, because the drawn arrays' coupling is not a
+       smooth curve between codes 0, 32 and 63. See the note "Drawn core with
+       heavy source, drain and gate lines".
+     - trim bench on the extracted core: searched codes 33, 7 and 42 (typ,
+       slow, fast) against 50, 37 and 54 on the schematic core; drift -90.9 to
+       -107.1 ppm (typ) and -6.0 to -108.0 ppm (slow). At the fast corner the
+       drift reaches -244.4 ppm at 70 C, where the model misses the
+       transistors' change by 56 ppm; the row is in the pending list with its
+       attempts.
    * - S2
      - A run from enable of exactly 2 us cannot report a start-up time above
        2 us, because an envelope that is still rising is taken as final.
@@ -270,9 +280,19 @@ Findings on the revised plan
      - The drawn core's locked row compares DC tail currents, which extraction
        of capacitance alone never changes.
      - serious
-     - Not built yet; comes with the drawn core.
-     - The core's analog configuration has no layout yet and its row is in
-       the pending list.
+     - The ratio deck (benches/ratio.sp) also prints the fundamental coupling
+       admittance of each array. The core's configuration holds the I and Q
+       arrays to within 0.5 % and 0.5 degree of each other at code 63 and at
+       the typical corner's searched code, and the coupling's lag behind its
+       drive to 3 to 10 degrees, around the 5.8 to 7.0 degrees that the
+       schematic core was designed with. The planted layout fault (the shield
+       over the bits' source lines drawn without its mirror in the Q half) is
+       aimed at those rows.
+     - ratio deck on the extracted core at every corner: m 0.401, 0.401 and
+       0.401 (typ, slow, fast); the arrays differ by -0.14 to -0.16 % and
+       -0.03 to -0.04 degree; lag 6.6, 6.0 and 6.6 degrees. With the planted
+       fault the arrays part by 0.63 and 0.75 degree at the searched code
+       (typ, slow).
    * - G4
      - The envelope's time constant is 2Q/(omega kappa), not 2Q/omega, so the
        envelope pole falls as the stages grow more linear.

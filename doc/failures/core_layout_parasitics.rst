@@ -41,8 +41,22 @@ This brought the I core stage's sp node to 121 fF, each tank node to 174 fF
 carry about ten times the gates' capacitance, and with the 1.6 kohm gate
 resistors the coupling lagged its drive by 38 degrees at code 63 against the
 6.6 degrees that the schematic core was designed with. The ratio deck gave 9.8
-and 1.6 degrees with 1.5 and 0.75 um of rppd, and the resistors are now 1.2 um
-long (about 0.4 kohm), which gives 6.8 degrees on the extracted core at the
-typical corner. The tank MIMs shrank from 33.4 to 31.2 um a side, because the
-drawn core adds 1.62 mS of susceptance at 2.4 GHz against its schematic (an AC
-run of the core alone at code 32 and vtail 0.55 V, typical corner).
+and 1.6 degrees with 1.5 and 0.75 um of rppd. The tank MIMs shrank from 33.4 to
+31.2 um a side, because the drawn core adds 1.62 mS of susceptance at 2.4 GHz
+against its schematic (an AC run of the core alone at code 32 and vtail 0.55 V,
+typical corner).
+
+The whole oscillator then ran at 86.4 degrees of quadrature from enable at the
+typical corner (osc bench), against 90.8 on the schematic. The coupling's
+symmetry maps ip to qp, qp to in, in to qn and qn to ip, so the quadrature holds
+only when all four tank nodes, and the p and n sides of every stage, carry the
+same load. The mirror image gave each tank the other's load, but in each half
+the in line lay nearer the pair rows than the ip line, and the gate line of the
+A devices ran next to ip. The ip and in lines now swap places between the left
+and right outer rows, the centre row's lines run in the order ga, in, ip, gb,
+and the gate resistors are 1.55 um long (about 0.5 kohm, 6.6 degrees of lag at
+the typical corner). The quadrature from enable is 87.3, 87.5 and 87.2 degrees
+at the typical, slow and fast corners (osc bench on the extracted core, recorded
+runs). What remains comes from the core's sp line lying under the tail row and
+its sn line over it (121 against 131 fF) and from the bits' sp and sn lines
+(66 against 52 fF for bit 5).
