@@ -58,21 +58,7 @@ foreach code $codes {
 }
 
 # production search on the model
-# The model interpolates the core between the codes that it holds, and the
-# drawn core's coupling does not follow a smooth curve between 0, 32 and 63. The
-# searched code's own block runs therefore join the model and the search runs
-# again, until it returns a code that the model holds (three rounds at most).
-report::source "first-cut Tcl tank model fed by the block runs above"
-set code [dict get [search::run [list model::frequency $params] 0 blocks::say] code]
-for {set round 1} {$round <= 3 && ![dict exists $params core $code]} {incr round} {
-    blocks::say "search round $round: block runs at code $code join the model"
-    if {[catch {blocks::at_code $params $code} params]} {
-        report::fail "block runs at code $code: $params"
-        report::finish
-    }
-    set code [dict get [search::run [list model::frequency $params] 0 blocks::say] code]
-}
-report::figure code $code %d
+set code [report::searched_code $params "first-cut Tcl tank model fed by the block runs above"]
 
 # block runs at the searched code
 # They join the model's samples, so the sweep and the points below start from

@@ -105,7 +105,7 @@ proc report::budget {core code} {
 
 # Block runs at the searched code and the core's susceptance table
 proc report::code_table {params code} {
-    if {![dict exists $params core $code] && [catch {blocks::at_code $params $code} params]} {
+    if {[catch {blocks::at_code $params $code} params]} {
         report::fail "block runs at code $code: $params"
         report::finish
     }
