@@ -8,7 +8,7 @@ found later by reading the plan and the specification, is listed after it.
 A review of the first circuit and a review of the revised plan followed, and
 their findings are listed last. The last column names the bench and corner that
 covers each finding and the figure it gave. The rows S1 and G3 give the
-extracted core's figures from the CI run of `make test` on this revision. The
+extracted core's figures from the CI run of `make test` on revision 57fd170. The
 other rows give the schematic core's figures from the CI run of revision
 7b479c4, before the core was drawn, unless the row names a recorded run.
 
@@ -150,17 +150,15 @@ Cases of the second review
      - serious
      - The core is drawn (layout/tnull_core.tcl), and every bench of the whole
        oscillator, the trim bench's block runs among them, simulates its
-       extracted netlist with each device's fingers merged. The search's model
-       takes block runs at the code that it finds and searches again until the
-       code is one that it holds, because the drawn arrays' coupling is not a
-       smooth curve between codes 0, 32 and 63. See the note "Drawn core with
-       heavy source, drain and gate lines".
-     - trim bench on the extracted core: searched codes 33, 7 and 42 (typ,
-       slow, fast) against 50, 37 and 54 on the schematic core; drift -90.9 to
-       -107.1 ppm (typ) and -6.0 to -108.0 ppm (slow). At the fast corner the
-       drift reaches -244.4 ppm at 70 C, where the model misses the
-       transistors' change by 56 ppm; the row is in the pending list with its
-       attempts.
+       extracted netlist with each device's fingers merged. See the notes
+       "Drawn core with heavy source, drain and gate lines" and "Search refined
+       near its code on the drawn core".
+     - trim bench on the extracted core: searched codes 33, 10 and 43 (typ,
+       slow, fast) against 50, 37 and 54 on the schematic core; drift -90.9 and
+       -107.1 ppm (typ), -135.5 and +97.3 ppm (slow), -149.8 and -191.9 ppm
+       (fast) at 0 and 70 C. At the lower codes the supply pushing (414.4 ppm)
+       and the quadrature error's sigma (2.08 degrees) miss their rows, which
+       are in the pending list.
    * - S2
      - A run from enable of exactly 2 us cannot report a start-up time above
        2 us, because an envelope that is still rising is taken as final.

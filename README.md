@@ -35,29 +35,45 @@ less from 0 to 70 C.
 ## Results
 
 The table gives each row of the specification with its worst value over the
-typical, slow and fast corners. Every figure comes from the schematic cells
-(transistors, no layout yet) in the CI run of `make test` on this revision,
-that is `signoff run signoff/tnull_osc.toml`, whose spec/table.md holds the
-same figures. The drift rows are judged on the schematic core until the core is
-drawn, which the specification does not accept as final. A row that is not met
-is listed, with its reason, in signoff/pending.
+typical, slow and fast corners. Every figure comes from the CI run of
+`make test` on revision 57fd170, that is `signoff run signoff/tnull_osc.toml`,
+whose spec/table.md holds the same figures. Every bench simulates the extracted
+core (the drawn tnull_core with its wiring capacitance) with the schematic
+tanks, amplitude loop and bias; signoff's table calls that view "schematic",
+because those three cells are not drawn. A row that is not met is listed, with
+its reason, in signoff/pending.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Drift from 0 to 70 C after trim | within ±200 ppm | +107.8 ppm (typ -75.5, fast -100.1) | slow | schematic, not extracted | trim bench |
-| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 299.8 ppm | typ | schematic | push bench |
-| Start-up to 90 % of the amplitude | under 2 us | 992 ns | fast | schematic | osc bench |
-| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.64 degrees | typ, 20 samples | schematic | quad bench |
-| Differential amplitude, tank I | 340 to 460 mV | 374.3 and 418.9 mV | slow, fast | schematic | osc bench |
-| Differential amplitude, tank Q | 340 to 460 mV | 374.3 and 416.6 mV | slow, fast | schematic | osc bench |
-| Supply current at code 32 | under 6 mA | 2.42 mA | typ | schematic | osc bench |
-| Frequency at code 32 | 2.352 to 2.448 GHz | 2.3960 GHz | typ | schematic | osc bench |
-| Phase of Q against I, from enable | 85 to 95 degrees | 90.8 degrees | typ | schematic | osc bench |
-| Phase of Q against I, from the wrong mode | 85 to 95 degrees | -90.0 degrees (not met; typ 90.0, slow 90.1) | fast | schematic | osc bench |
-| Envelope overshoot after enable | under 20 % | 5.1 % | slow | schematic | osc bench |
-| Model against transistors | under 80 ppm | 19.1 ppm (typ 11.2, fast 6.0) | slow | model and schematic | trim bench |
-| Drift on the model (stretch) | within ±120 ppm | -94.1 ppm (typ -64.3, slow +88.7) | fast | model | trim bench |
+| Drift from 0 to 70 C after trim | within ±200 ppm | -191.9 ppm (typ -107.1, slow -135.5 and +97.3) | fast | extracted core | trim bench |
+| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 414.4 ppm (not met) | typ | extracted core | push bench |
+| Start-up to 90 % of the amplitude | under 2 us | 1,299 ns | fast | extracted core | osc bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | 2.08 degrees (not met; mean -2.78 degrees) | typ, 20 samples | extracted core | quad bench |
+| Differential amplitude, tank I | 340 to 460 mV | 373.6 and 416.1 mV | slow, fast | extracted core | osc bench |
+| Differential amplitude, tank Q | 340 to 460 mV | 375.4 and 420.1 mV | slow, fast | extracted core | osc bench |
+| Supply current at code 32 | under 6 mA | 2.64 mA | typ | extracted core | osc bench |
+| Frequency at code 32 | 2.352 to 2.448 GHz | 2.3952 GHz | typ | extracted core | osc bench |
+| Phase of Q against I, from enable | 85 to 95 degrees | 87.2 degrees (typ 87.3, slow 87.5) | fast | extracted core | osc bench |
+| Phase of Q against I, from the wrong mode | 85 to 95 degrees | 87.4 degrees (typ 87.6, fast 88.0) | slow | extracted core | osc bench |
+| Envelope overshoot after enable | under 20 % | 0.09 % | slow | extracted core | osc bench |
+| Model against transistors | under 80 ppm | 53.3 ppm (typ 20.7, slow 17.0) | fast | model and extracted core | trim bench |
+| Drift on the model (stretch) | within ±120 ppm | -193.1 ppm (not met; typ -111.6, slow +114.3) | fast | model | trim bench |
 | Logic bench, flow slack and violations | | not built | | | |
+
+The drawn core's own configuration, `signoff run signoff/tnull_core.toml`,
+passes DRC, LVS and extraction and ends with SIGNOFF PASS:
+
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| Coupling ratio m at code 63 (locked) | 0.38 to 0.42 | 0.401 | 0.401 | 0.401 |
+| I against Q coupling gain, code 63 and code 35 | within ±0.5 % | -0.14 and -0.15 % | -0.14 and -0.15 % | -0.16 and -0.16 % |
+| I against Q coupling phase, code 63 and code 35 | within ±0.5 degree | -0.03 and -0.04 degree | -0.04 and -0.05 degree | -0.03 and -0.04 degree |
+| Coupling lag at code 63 | 3 to 10 degrees | 6.6 degrees | 6.0 degrees | 6.6 degrees |
+
+Both planted faults of the core are caught: a bit 4 drawn and netlisted with 32
+units gives m = 0.50, and the shield over the bits' source lines drawn without
+its mirror in the Q half parts the couplings by 0.63 and 0.75 degree at the
+searched code (typ, slow).
 
 The trim bench's block runs at the searched code give the core's budgets. The
 core's own susceptance is its susceptance less the coupling current's share,
@@ -65,27 +81,32 @@ which follows the core's conductance and is what trims the tank.
 
 | Figure | Aim | typ | slow | fast |
 |---|---|---|---|---|
-| Searched code | 8 to 56 | 50 | 37 | 54 |
-| Own susceptance change, 0 to 70 C | within ±40 uS | +24.1 uS | -10.1 uS | +34.8 uS |
-| Own susceptance curvature | under 2 uS | 1.14 uS | 3.97 uS (not met) | -0.14 uS |
-| Conductance against vtail at 70 C, share of 27 C | at least 0.5 | 0.67 | 0.57 | 0.76 |
-| Whole circuit against the block runs' amplitude | within 1 % | -0.32 % | -0.17 % | -0.61 % |
-| Tail margin over saturation at 70 C | at least 50 mV | 249 mV | 19.2 mV (not met) | 421 mV |
-| Stage compression kappa (stage bench, recorded run) | 0.3 or less | 0.45 (not met) | 0.43 (not met) | 0.45 (not met) |
+| Searched code | 8 to 56 | 33 | 10 | 43 |
+| Own susceptance change, 0 to 70 C | within ±40 uS | -0.8 uS | -63.0 uS (not met) | +22.7 uS |
+| Own susceptance curvature | under 2 uS | -0.19 uS | 1.36 uS | -2.04 uS (not met) |
+| Conductance against vtail at 70 C, share of 27 C | at least 0.5 | 0.67 | 0.64 | 0.76 |
+| Whole circuit against the block runs' amplitude | within 1 % | -0.56 % | +0.23 % | -0.83 % |
+| Tail margin over saturation at 70 C | at least 50 mV | 220 mV | -24.4 mV (not met) | 411 mV |
+| Stage compression kappa (stage bench, recorded runs) | 0.3 or less | 0.384 (not met) | 0.372 (not met) | 0.391 (not met) |
 
-The points of the trim bench settle within 0.36 ppm between windows, and the
-amplitude still to settle leaves at most 1.07 ppm at any corner. The quad bench
-lands the 20 samples' searches between codes 47 and 53, and every sample prints
-the same threshold shift of a core tail from a block run and from the
-transient. The coupling step from code 31 to 32 has a sigma of 0.54 LSB over 20 samples, just
-over the aim of 0.5 LSB (a stretch row of the project's own).
+The points of the trim bench settle within 1.22 ppm between windows, and the
+amplitude still to settle leaves at most 1.48 ppm at any corner. The coupling
+step from code 31 to 32 has a sigma of 0.31 LSB over 20 samples, within the aim
+of 0.5 LSB (a stretch row of the project's own).
 
-The whole oscillator draws 2.42 mA at code 32 at the typical corner, and the
-trim bench's points draw 2.1 to 4.1 mA over the corners from 0 to 70 C at the
-searched code. CI took 2,085 s of wall time on eight cores.
-The recorded runs of the amplitude loop's stability and of the crossed corners
-are in doc/ (see "Amplitude loop stability" and "Crossed corners"). Halving the points' step to 2.5 ps moved the typical corner's drift
-by 0.4 and 0.7 ppm (`make halving` against the CI run).
+The searched codes fell from 50, 37 and 54 on the schematic core to 33, 10 and
+43, because the drawn lines move the stages' phases (see the notes "Drawn core
+with heavy source, drain and gate lines" and "Search refined near its code on
+the drawn core"). The lower m at those codes raises the quadrature error's
+sensitivity to tank mismatch and the supply pushing, and both rows are in the
+pending list. The wrong-mode start at the fast corner, which stayed in the wrong
+mode on the schematic core, now recovers.
+
+The whole oscillator draws 2.64 mA at code 32 at the typical corner. CI took
+2,793 s of wall time on eight cores in its run on revision 57fd170; the
+revisions after it change only the pending list and the documents. The recorded runs of the amplitude loop's
+stability and of the crossed corners in doc/ were made on the schematic core
+and are not yet repeated on the extracted core.
 
 ## Layout of the core
 
@@ -97,7 +118,7 @@ build/layout/tnull_core.gds, adds the EXTBlock and nSD layers that Magic leaves
 out of its resistors (layout/resistor_layers.py), extracts it with
 `signoff extract` and merges each device's parallel fingers
 (layout/merge.tcl). Every bench of both configurations simulates that netlist,
-which holds the schematic's 86 transistors with the layout's wiring capacitance.
+which holds the schematic's 86 transistors and the dummies with the layout's wiring capacitance.
 
 ![Drawn core](doc/tnull_core_layout.png)
 
