@@ -156,9 +156,9 @@ Cases of the second review
      - trim bench on the extracted core: searched codes 33, 10 and 43 (typ,
        slow, fast) against 50, 37 and 54 on the schematic core; drift -90.9 and
        -107.1 ppm (typ), -135.5 and +97.3 ppm (slow), -149.8 and -191.9 ppm
-       (fast) at 0 and 70 C. At the lower codes the supply pushing (414.4 ppm)
-       and the quadrature error's sigma (2.08 degrees) miss their rows, which
-       are in the pending list.
+       (fast) at 0 and 70 C. On the extracted core the supply pushing
+       (414.4 ppm) and the quadrature error's sigma (2.08 degrees) miss their
+       rows, which are in the pending list.
    * - S2
      - A run from enable of exactly 2 us cannot report a start-up time above
        2 us, because an envelope that is still rising is taken as final.

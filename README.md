@@ -98,8 +98,9 @@ The searched codes fell from 50, 37 and 54 on the schematic core to 33, 10 and
 43, because the drawn lines move the stages' phases (see the notes "Drawn core
 with heavy source, drain and gate lines" and "Search refined near its code on
 the drawn core"). The lower m at those codes raises the quadrature error's
-sensitivity to tank mismatch and the supply pushing, and both rows are in the
-pending list. The wrong-mode start at the fast corner, which stayed in the wrong
+sensitivity to tank mismatch. The supply pushing misses its row as well, and a
+longer gate resistor that raised the codes made it worse; both rows are in the
+pending list with the attempt. The wrong-mode start at the fast corner, which stayed in the wrong
 mode on the schematic core, now recovers.
 
 The whole oscillator draws 2.64 mA at code 32 at the typical corner. CI took
