@@ -80,10 +80,10 @@ set stages {
 set bits {b5 b4 b3 b2 b1 b0}
 set rppd_l 1.55
 
-# nets of each half: drains, pair gates and the tank nodes that feed the coupling gates
+# tank nodes of each half: its ip-side drain line and the nodes that feed its coupling gates
 set half_nets {
-  1  {da ip db in ga gbp gb gbn feed_a qn feed_b qp}
-  -1 {da qp db qn ga gdp gb gdn feed_a ip feed_b in}
+  1  {da ip feed_a qn feed_b qp}
+  -1 {da qp feed_a ip feed_b in}
 }
 
 # heights above the axis (um): gate lines, the core's sp line, the tail row with its
