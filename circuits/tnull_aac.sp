@@ -6,17 +6,23 @@
 xinvp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* reference string, 60 kohm at w = 0.5 um for 20 uA
+* reference string, 76 kohm at w = 0.5 um, 22 uA from vdd
 * the low string impedance lets the detector gates settle within 5 ns of an amplitude step
 * 8/0.13 um switch, about 0.5 kohm, so its corner spread moves the tap ratio by under 0.3 %
 xswitch top enb vdd vdd sg13_lv_pmos w=8u l=0.13u
-* upper part, replica tap at 0.766 of vdd
-xrtop top tapr vss rppd w=0.5u l=26.8u
-* middle part, 0.143 of vdd between the taps sets the amplitude
-xrmid tapr tapb vss rppd w=0.5u l=16.52u
-* lower part, detector tap at 0.62 of vdd, which puts the OTA's common source 0.18 V
+* upper part, replica tap at 0.764 of vdd
+xrtop top tapr vss rppd w=0.5u l=24.5u
+* middle part, 0.106 of vdd between the taps, plus 39 mV from the sink
+xrmid tapr tapb vss rppd w=0.5u l=14.26u
+* lower part, detector tap at 0.625 of vdd, which puts the OTA's common source 0.17 V
 * above vtail = 0.7 V on the slow corner and keeps the hold-side PMOS in saturation
-xrbot tapb vss vss rppd w=0.5u l=72.98u
+xrbot tapb vss vss rppd w=0.5u l=108u
+* sink, four mirror units of 1/2 um, 8 uA from nbias
+* The sink's share of the tap difference does not follow vdd, so the amplitude moves by
+* 0.85 % for each percent of supply instead of 1.12 %. That share rises with the res
+* corner, so the tap difference is 163, 166 and 169 mV at the slow, typical and fast
+* corners, against 163, 172 and 181 mV from a plain divider.
+xsink tapb nbias vss vss sg13_lv_nmos w=4u l=2u ng=4
 
 * input coupling
 * 5x5 um, 38 fF, light on the 1.78 pF tank node and several times the detector gate

@@ -311,3 +311,30 @@ Findings on the revised plan
        bounds within 1.07 ppm at every point, points of 72,000 to 220,000
        steps.
 
+
+Findings on the drawn core
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The amplitude follows vdd by 1.12 % for each percent, and on the
+       extracted core the frequency follows the amplitude by 33 to 37 ppm for
+       each percent, because the core's long source lines bypass part of its
+       degeneration. The supply pushing reaches 414.4 ppm at code 33 (typ).
+     - serious
+     - An 8 uA sink from the bias mirror pulls on the detector's tap of the
+       reference string, so that about 23 % of the tap difference does not
+       follow vdd. The amplitude then moves by 0.85 % for each percent of
+       supply, and the tap difference is 163, 166 and 169 mV at the slow,
+       typical and fast corners. See the note "Supply pushing on the drawn
+       core".
+     - push bench at typ: 324.4 ppm at code 32 (recorded run). The amplitude
+       and drift rows at every corner.
