@@ -8,7 +8,8 @@ the stage bench (one core stage at the tail current that balances the tank's
 loss), the aac bench (the amplitude loop's balance with the core and tanks as
 its load) and the loop bench (the loop gain from block runs). The whole
 oscillator was run at the fast process and 0 C, the crossing where the core
-compresses most. Every figure is from the schematic cells of this revision.
+compresses most. The table and the first osc runs are from the schematic cells,
+before the core was drawn.
 
 =============================  ==========  =======  ============  =========  =========  ============
 Crossing                       Stage       HD3      Loop balance  vtail      Crossover  Phase margin
@@ -36,3 +37,13 @@ with typical transistors and the bcs resistors and capacitors, stayed in the
 wrong mode as well (-90.0 degrees), where the stage's kappa is 0.59. More lag
 would move the locked fast corner's null above code 56. Both cases are listed
 in signoff/pending.
+
+Extracted core
+--------------
+
+The two osc runs were repeated on the extracted core with the amplitude loop's
+reference sink (`signoff sim benches/crossed.toml osc` at the fast corner with
+temp=0 and at passive_bcs, recorded runs on revision c63c510). Both start from
+enable into the wanted mode (87.3 degrees) and settle within 0.1 %, at 397.1
+and 374.7 mV (tank I) in 793 and 1,093 ns. A start from the wrong mode still
+stays in it (-95.0 and -94.3 degrees), so both cases stay in signoff/pending.

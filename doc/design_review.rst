@@ -6,11 +6,13 @@ requirements and the plan. Each finding below was shown with a failing case,
 and the plan was fixed before the circuits were drawn up. A second set of cases,
 found later by reading the plan and the specification, is listed after it.
 A review of the first circuit and a review of the revised plan followed, and
-their findings are listed last. The last column names the bench and corner that
-covers each finding and the figure it gave. The rows S1 and G3 give the
-extracted core's figures from the CI run of `make test` on revision 57fd170. The
-other rows give the schematic core's figures from the CI run of revision
-7b479c4, before the core was drawn, unless the row names a recorded run.
+their findings are listed next. The last column names the bench and corner that
+covers each finding and the figure it gave. The rows S1 and D1 give the
+extracted core's figures from the CI run of `make test` on revision c63c510, and
+G3 those of the CI run on revision 57fd170. The other rows give the schematic
+core's figures from the CI run of revision 7b479c4, before the core was drawn,
+unless the row names a recorded run. A last set of findings, on the drawn core,
+follows them.
 
 Findings of the first review
 ----------------------------
@@ -153,12 +155,12 @@ Cases of the second review
        extracted netlist with each device's fingers merged. See the notes
        "Drawn core with heavy source, drain and gate lines" and "Search refined
        near its code on the drawn core".
-     - trim bench on the extracted core: searched codes 33, 10 and 43 (typ,
-       slow, fast) against 50, 37 and 54 on the schematic core; drift -90.9 and
-       -107.1 ppm (typ), -135.5 and +97.3 ppm (slow), -149.8 and -191.9 ppm
-       (fast) at 0 and 70 C. On the extracted core the supply pushing
-       (414.4 ppm) and the quadrature error's sigma (2.08 degrees) miss their
-       rows, which are in the pending list.
+     - trim bench on the extracted core: searched codes 32, 10 and 43 (typ,
+       slow, fast) against 50, 37 and 54 on the schematic core; drift -67.0 and
+       -144.7 ppm (typ), -133.7 and +97.0 ppm (slow), -165.4 and -137.7 ppm
+       (fast) at 0 and 70 C. On the extracted core the quadrature error's
+       sigma (2.27 degrees) misses its row, which is in the pending list, and
+       the supply pushing needed the fix of D1.
    * - S2
      - A run from enable of exactly 2 us cannot report a start-up time above
        2 us, because an envelope that is still rising is taken as final.
@@ -336,5 +338,6 @@ Findings on the drawn core
        supply, and the tap difference is 163, 166 and 169 mV at the slow,
        typical and fast corners. See the note "Supply pushing on the drawn
        core".
-     - push bench at typ: 324.4 ppm at code 32 (recorded run). The amplitude
-       and drift rows at every corner.
+     - push bench at typ: 324.4 ppm at code 32. osc bench: amplitudes of
+       380.9, 373.3 and 384.7 mV (tank I; typ, slow, fast). trim bench: the
+       drift rows of S1.

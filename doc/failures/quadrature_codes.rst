@@ -1,0 +1,60 @@
+Quadrature error at the drawn core's codes
+==========================================
+
+On the extracted core the quad bench gave a sigma of 2.08 degrees over 20
+samples at the typical corner (codes 26 to 35, CI run on revision 57fd170),
+against the specification's 1.5 degrees and the schematic core's 0.64 degrees
+at codes 47 to 53.
+
+Cause
+-----
+
+Each sample is trimmed on its own mismatch, and the error's sensitivity to the
+tanks' mismatch grows as (1 + m^2)/m^2, 2.2 times from m = 0.32 to 0.21. The
+drawn core lowered the searched codes, mainly through the capacitance of the
+core's source lines (see the note "Supply pushing on the drawn core"). The
+samples keep their order from one attempt to the next, so the error follows the
+mismatch draw and not the search.
+
+Attempts
+--------
+
+A longer coupling gate resistor lags the coupling further and raises the codes.
+Each attempt below has the reference sink of the amplitude loop. The quad bench
+ran at the typical corner, and the trim bench at the corners that the table
+names, on the extracted core (recorded runs unless named).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate resistors
+     - Lag at code 63 (typ)
+     - Codes of the samples
+     - Sigma
+     - Other rows
+   * - 1.55 um (the design)
+     - 6.6 degrees
+     - 26 to 34
+     - 2.27 degrees
+     - all drift rows met (CI run on revision c63c510)
+   * - 1.85 um
+     - 9.4 degrees
+     - 28 to 37
+     - 1.62 degrees
+     - slow: the trim point at 27 C did not settle within 2 ppm, drift
+       -179.1 and +153.7 ppm; fast: -179.9 and -152.3 ppm; pushing 335.4 ppm
+   * - 2.6 um
+     - 15.8 degrees
+     - 36 to 46
+     - 1.25 degrees
+     - the lag misses the core's coupling_lag row (3 to 10 degrees); fast:
+       code 54, drift -122.3 and -261.2 ppm
+
+Outcome
+-------
+
+The row stays open. A longer resistor meets it only with a lag outside the
+core's own row and a fast corner whose drift misses its row.
+Shorter core source lines would raise the codes without the lag (code 41 at the
+typical corner with the core sources' wiring removed from the netlist), but the
+common-centroid tail row sets their length.

@@ -36,7 +36,7 @@ less from 0 to 70 C.
 
 The table gives each row of the specification with its worst value over the
 typical, slow and fast corners. Every figure comes from the CI run of
-`make test` on revision 57fd170, that is `signoff run signoff/tnull_osc.toml`,
+`make test` on revision c63c510, that is `signoff run signoff/tnull_osc.toml`,
 whose spec/table.md holds the same figures. Every bench simulates the extracted
 core (the drawn tnull_core with its wiring capacitance) with the schematic
 tanks, amplitude loop and bias; signoff's table calls that view "schematic",
@@ -45,19 +45,19 @@ its reason, in signoff/pending.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Drift from 0 to 70 C after trim | within ±200 ppm | -191.9 ppm (typ -107.1, slow -135.5 and +97.3) | fast | extracted core | trim bench |
-| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 414.4 ppm (not met) | typ | extracted core | push bench |
-| Start-up to 90 % of the amplitude | under 2 us | 1,299 ns | fast | extracted core | osc bench |
-| Quadrature error, sigma over mismatch | under 1.5 degrees | 2.08 degrees (not met; mean -2.78 degrees) | typ, 20 samples | extracted core | quad bench |
-| Differential amplitude, tank I | 340 to 460 mV | 373.6 and 416.1 mV | slow, fast | extracted core | osc bench |
-| Differential amplitude, tank Q | 340 to 460 mV | 375.4 and 420.1 mV | slow, fast | extracted core | osc bench |
-| Supply current at code 32 | under 6 mA | 2.64 mA | typ | extracted core | osc bench |
-| Frequency at code 32 | 2.352 to 2.448 GHz | 2.3952 GHz | typ | extracted core | osc bench |
-| Phase of Q against I, from enable | 85 to 95 degrees | 87.2 degrees (typ 87.3, slow 87.5) | fast | extracted core | osc bench |
-| Phase of Q against I, from the wrong mode | 85 to 95 degrees | 87.4 degrees (typ 87.6, fast 88.0) | slow | extracted core | osc bench |
-| Envelope overshoot after enable | under 20 % | 0.09 % | slow | extracted core | osc bench |
-| Model against transistors | under 80 ppm | 53.3 ppm (typ 20.7, slow 17.0) | fast | model and extracted core | trim bench |
-| Drift on the model (stretch) | within ±120 ppm | -193.1 ppm (not met; typ -111.6, slow +114.3) | fast | model | trim bench |
+| Drift from 0 to 70 C after trim | within ±200 ppm | -165.4 ppm (typ -144.7, slow -133.7 and +97.0) | fast | extracted core | trim bench |
+| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 324.4 ppm | typ | extracted core | push bench |
+| Start-up to 90 % of the amplitude | under 2 us | 1,361 ns | fast | extracted core | osc bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | 2.27 degrees (not met; mean -2.85 degrees) | typ, 20 samples | extracted core | quad bench |
+| Differential amplitude, tank I | 340 to 460 mV | 373.3 and 384.7 mV | slow, fast | extracted core | osc bench |
+| Differential amplitude, tank Q | 340 to 460 mV | 375.1 and 388.5 mV | slow, fast | extracted core | osc bench |
+| Supply current at code 32 | under 6 mA | 2.58 mA | typ | extracted core | osc bench |
+| Frequency at code 32 | 2.352 to 2.448 GHz | 2.3949 GHz | typ | extracted core | osc bench |
+| Phase of Q against I, from enable | 85 to 95 degrees | 87.5 degrees (typ 88.1, fast 88.1) | slow | extracted core | osc bench |
+| Phase of Q against I, from the wrong mode | 85 to 95 degrees | 87.4 degrees (typ 87.5, fast 87.7) | slow | extracted core | osc bench |
+| Envelope overshoot after enable | under 20 % | 0.07 % | typ | extracted core | osc bench |
+| Model against transistors | under 80 ppm | 54.6 ppm (typ 25.5, slow 21.7) | fast | model and extracted core | trim bench |
+| Drift on the model (stretch) | within ±120 ppm | -213.4 ppm (not met; typ -119.3, slow -151.2 and +118.7) | fast | model | trim bench |
 | Logic bench, flow slack and violations | | not built | | | |
 
 The drawn core's own configuration, `signoff run signoff/tnull_core.toml`,
@@ -81,33 +81,35 @@ which follows the core's conductance and is what trims the tank.
 
 | Figure | Aim | typ | slow | fast |
 |---|---|---|---|---|
-| Searched code | 8 to 56 | 33 | 10 | 43 |
-| Own susceptance change, 0 to 70 C | within ±40 uS | -0.8 uS | -63.0 uS (not met) | +22.7 uS |
-| Own susceptance curvature | under 2 uS | -0.19 uS | 1.36 uS | -2.04 uS (not met) |
-| Conductance against vtail at 70 C, share of 27 C | at least 0.5 | 0.67 | 0.64 | 0.76 |
-| Whole circuit against the block runs' amplitude | within 1 % | -0.56 % | +0.23 % | -0.83 % |
-| Tail margin over saturation at 70 C | at least 50 mV | 220 mV | -24.4 mV (not met) | 411 mV |
+| Searched code | 8 to 56 | 32 | 10 | 43 |
+| Own susceptance change, 0 to 70 C | within ±40 uS | -2.2 uS | -63.1 uS (not met) | +20.2 uS |
+| Own susceptance curvature | under 2 uS | -0.04 uS | 1.39 uS | -1.81 uS |
+| Conductance against vtail at 70 C, share of 27 C | at least 0.5 | 0.67 | 0.64 | 0.75 |
+| Whole circuit against the block runs' amplitude | within 1 % | -0.34 % | +0.52 % | -0.63 % |
+| Tail margin over saturation at 70 C | at least 50 mV | 224 mV | -24.8 mV (not met) | 422 mV |
 | Stage compression kappa (stage bench, recorded runs) | 0.3 or less | 0.384 (not met) | 0.372 (not met) | 0.391 (not met) |
 
-The points of the trim bench settle within 1.22 ppm between windows, and the
-amplitude still to settle leaves at most 1.48 ppm at any corner. The coupling
+The points of the trim bench settle within 0.98 ppm between windows, and the
+amplitude still to settle leaves at most 1.51 ppm at any corner. The coupling
 step from code 31 to 32 has a sigma of 0.31 LSB over 20 samples, within the aim
 of 0.5 LSB (a stretch row of the project's own).
 
-The searched codes fell from 50, 37 and 54 on the schematic core to 33, 10 and
+The searched codes fell from 50, 37 and 54 on the schematic core to 32, 10 and
 43, because the drawn lines move the stages' phases (see the notes "Drawn core
 with heavy source, drain and gate lines" and "Search refined near its code on
 the drawn core"). The lower m at those codes raises the quadrature error's
-sensitivity to tank mismatch. The supply pushing misses its row as well, and a
-longer gate resistor that raised the codes made it worse; both rows are in the
-pending list with the attempt. The wrong-mode start at the fast corner, which stayed in the wrong
-mode on the schematic core, now recovers.
+sensitivity to tank mismatch, and that row stays open with its attempts (see
+"Quadrature error at the drawn core's codes"). The core's long source lines
+also made the frequency follow the amplitude more closely, and the amplitude
+loop's reference now takes part of its tap difference from a bias sink, so that
+the amplitude follows the supply less (see "Supply pushing on the drawn core").
 
-The whole oscillator draws 2.64 mA at code 32 at the typical corner. CI took
-2,793 s of wall time on eight cores in its run on revision 57fd170; the
-revisions after it change only the pending list and the documents. The recorded runs of the amplitude loop's
-stability and of the crossed corners in doc/ were made on the schematic core
-and are not yet repeated on the extracted core.
+The whole oscillator draws 2.58 mA at code 32 at the typical corner. CI took
+2,649 s of wall time on eight cores in its run on revision c63c510; the
+revisions after it change only the pending list and the documents. The recorded
+runs of the amplitude loop's stability and of the crossed corners' block benches
+in doc/ were made on the schematic core; the crossed corners' whole-oscillator
+runs were repeated on the extracted core.
 
 ## Layout of the core
 
