@@ -79,6 +79,13 @@ and lowers the fast corner's by 7 % (DC runs of the string and bias alone).
 Shortening the core's source lines would remove the cause, but the
 common-centroid tail row sets their length.
 
+A first sizing kept the typical tap difference at the plain divider's 172 mV.
+It put 3.5 % more amplitude on the slow corner, whose core tail is already in
+triode at 70 C, and the slow corner's drift grew to -174.0 and +177.1 ppm while
+two of its trim points did not settle within 2 ppm (recorded run). The final
+sizing lowers the typical tap difference to 166 mV, so that the slow corner
+keeps its former tap difference.
+
 Outcome
 -------
 
