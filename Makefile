@@ -11,7 +11,8 @@ sim: layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
 # Draw the core, add the resistor layers that Magic leaves out, extract it with
-# signoff and merge its parallel fingers into the netlist that the benches simulate
+# signoff, merge its parallel fingers into the netlist that the benches simulate
+# and report its wiring capacitance
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 layout: build/layout/tnull_core.spice
@@ -22,9 +23,10 @@ build/layout/tnull_core.gds: layout/tnull_core.tcl layout/resistor_layers.py
 	grep -q "^writing build/layout/tnull_core.gds" build/layout/magic.log
 	$(PYTHON_EXE) layout/resistor_layers.py $@
 
-build/layout/tnull_core.spice: build/layout/tnull_core.gds layout/merge.tcl circuits/tnull_core.sp
+build/layout/tnull_core.spice: build/layout/tnull_core.gds layout/merge.tcl layout/wiring.tcl circuits/tnull_core.sp
 	$(SIGNOFF) extract signoff/tnull_core.toml tnull_core -D merged=
 	tclsh layout/merge.tcl build/extracted/tnull_core.spice $@
+	tclsh layout/wiring.tcl $@ || (rm -f $@; exit 1)
 
 # Plot of the drawn core for the documentation (committed with its generator)
 plots: build/layout/tnull_core.gds

@@ -123,6 +123,12 @@ out of its resistors (layout/resistor_layers.py), extracts it with
 (layout/merge.tcl). Every bench of both configurations simulates that netlist,
 which holds the schematic's 86 transistors and the dummies with the layout's wiring capacitance.
 
+`make layout` then prints that wiring capacitance (layout/wiring.tcl). It gives
+the total of each split source, tank node and coupling gate line against its aim,
+and the spread of every group of capacitances on the tank nodes that the
+rotation from I to Q maps onto each other. An aim that is not met is reported
+and does not stop the build.
+
 ![Drawn core](doc/tnull_core_layout.png)
 
 The I half lies above the horizontal axis and the Q half below it as its mirror
@@ -211,7 +217,7 @@ fails unless they agree.
 | Folder | Content |
 |---|---|
 | circuits/ | One subcircuit a file, with the reason for each size beside the device. tnull_osc.sp is the top that the benches include. |
-| layout/ | tnull_core.tcl, the Magic script that draws the core, with resistor_layers.py and merge.tcl, the two steps after it. |
+| layout/ | tnull_core.tcl, the Magic script that draws the core, with resistor_layers.py and merge.tcl, the two steps after it, and wiring.tcl, which reports the merged netlist's wiring capacitance. |
 | benches/ | ngspice decks and the Tcl command benches, with their shared code in benches/lib/, and crossed.toml, the crossed corners that `make crossed` runs outside CI. |
 | signoff/ | The configurations of the whole oscillator (kind models) and of the drawn core (kind analog), the copies of the locked limits, and the pending list. |
 | tests/ | The project's own tests of its measurement, model and layout code, with inputs in tests/cases/, and the planted faults in tests/faults/. |
