@@ -3,10 +3,11 @@
 * have 157 units and coupling bit k has 2^k, so full scale is 63/157 = 0.401.
 
 * one degenerated stage with a split tail
-.subckt tnull_core_stage dp dn gp gn gate vss units=1 rl=25.91u rw=1u
-* pair fingers 0.15/0.13 um, the smallest finger, so that bit 0 is one unit
-xpp dp gp sp vss sg13_lv_nmos w={units*0.15u} l=0.13u ng={units}
-xpn dn gn sn vss sg13_lv_nmos w={units*0.15u} l=0.13u ng={units}
+* The pair's fingers default to one 0.15/0.13 um finger a unit, the smallest
+* finger, so that bit 0 is one unit.
+.subckt tnull_core_stage dp dn gp gn gate vss units=1 rl=25.91u rw=1u pw={units*0.15u} png={units}
+xpp dp gp sp vss sg13_lv_nmos w={pw} l=0.13u ng={png}
+xpn dn gn sn vss sg13_lv_nmos w={pw} l=0.13u ng={png}
 * degeneration, 38.5 kohm/units, 245 ohm in the core stage at 27 C
 * rhigh falls by 0.23 %/K, so the stage's ceiling of 2/R rises with the tank's loss
 * and the loop moves the bias, and with it the stage's phase, less from 0 to 70 C.
@@ -14,9 +15,12 @@ xpn dn gn sn vss sg13_lv_nmos w={units*0.15u} l=0.13u ng={units}
 * smaller one lets the stage compress until the wrong quadrature mode holds at
 * the fast corner.
 xrd sp sn vss rhigh w={rw} l={rl}
-* tail fingers 0.3/1 um, narrow to keep the split sources light, long for matching
-xtp sp gate vss vss sg13_lv_nmos w={units*0.3u} l=1u ng={units}
-xtn sn gate vss vss sg13_lv_nmos w={units*0.3u} l=1u ng={units}
+* tail fingers 0.4/0.75 um, 1.6 times the W/L of 0.3/1 um at the same area, for
+* 50 mV of saturation margin at the slow corner's amplitude with the same
+* matching; every stage keeps the same finger, because the ratio of unit
+* currents between narrow and wide fingers moves by 10 % over the corners
+xtp sp gate vss vss sg13_lv_nmos w={units*0.4u} l=0.75u ng={units}
+xtn sn gate vss vss sg13_lv_nmos w={units*0.4u} l=0.75u ng={units}
 .ends tnull_core_stage
 
 * tail gate switch of one coupling bit
@@ -45,8 +49,12 @@ x5 dp dn gp gn g5 vss tnull_core_stage units=32 rl=0.704u
 .subckt tnull_core ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss
 
 * cross-coupled pairs, about 0.5 mA a side at the regulated amplitude
-xcorei ip in in ip vtail vss tnull_core_stage units=157 rl=0.590u rw=4u
-xcoreq qp qn qn qp vtail vss tnull_core_stage units=157 rl=0.590u rw=4u
+* The pairs take 16 fingers of 1.475 um (the units' 23.6 um in all), because
+* their drain and source straps set the wiring on the tank nodes and split
+* sources. The degeneration is 12 by 2.03 um of rhigh (245 ohm, as 4 by 0.59 um),
+* ten times the area, because its mismatch set most of the quadrature error.
+xcorei ip in in ip vtail vss tnull_core_stage units=157 rl=2.03u rw=12u pw=23.6u png=16
+xcoreq qp qn qn qp vtail vss tnull_core_stage units=157 rl=2.03u rw=12u pw=23.6u png=16
 
 * coupling gate resistors
 * 1.55 um of rppd (about 0.5 kohm) lags the coupling with the array's gate lines

@@ -50,6 +50,7 @@ set header 0
 set ended 0
 set ports {}
 set caps {}
+set floating {}
 foreach card $cards start $starts {
     set words [regexp -all -inline {\S+} $card]
     set first [string tolower [lindex $words 0]]
@@ -67,6 +68,10 @@ foreach card $cards start $starts {
     }
     if {![regexp {^[cxr]} $first]} { fail "line $start: unparsed card: $card" }
     if {!$header || $ended} { fail "line $start: card outside .subckt tnull_core: $card" }
+    if {[string match rfloat* $first]} {
+        lappend floating [string tolower [lindex $words 1]]
+        continue
+    }
     if {[string index $first 0] ne "c"} { continue }
     if {[llength $words] != 4} { fail "line $start: garbled capacitor: $card" }
     set value [number [lindex $words 3]]
@@ -179,6 +184,7 @@ set small 0
 foreach key [lsort [dict keys $pairs]] {
     if {[dict exists $seen $key]} { continue }
     if {[lindex $key 0] ni $tanks && [lindex $key 1] ni $tanks} { continue }
+    if {[lindex $key 0] in $floating || [lindex $key 1] in $floating} { continue }
     set members [orbit $key]
     set best {}
     foreach pair $members {
@@ -203,6 +209,22 @@ foreach key [lsort [dict keys $pairs]] {
         set tolerance [expr {0.01 * $largest}]
     }
     lappend orbits [list $members $values $largest $spread $tolerance]
+}
+
+# Pieces that no device joins (a resistor's body, say) carry a leak to ground
+# and differ in name between the halves, so each tank node's capacitance to
+# them is summed and the four sums form one orbit.
+set values {}
+foreach node $tanks {
+    set sum 0.0
+    foreach net $floating { set sum [expr {$sum + [value [list $node $net]]}] }
+    lappend values $sum
+}
+set largest [tcl::mathfunc::max {*}$values]
+if {[llength $floating] && $largest >= 0.05e-15} {
+    set members [lmap node {ip qp in qn} {list $node floating}]
+    set values [lmap node {ip qp in qn} {lindex $values [lsearch $tanks $node]}]
+    lappend orbits [list $members $values $largest [expr {$largest - [tcl::mathfunc::min {*}$values]}] [expr {0.01 * $largest}]]
 }
 
 # Print the orbits, largest first

@@ -30,6 +30,13 @@ test wiring-2 {an orbit of four equal members meets, a lone member does not and 
         [regexp -line {^wiring: 4 orbits, 1 under 0\.05 fF not printed, 2 of 3 met, worst ip-xcorei_sp } $report]
 } -result {1 1 1}
 
+# Floating pieces
+test wiring-floating {a piece that no device joins is summed for each tank node into one orbit} -body {
+    set report [wiring wiring_floating.spice]
+    list [regexp -line {^ip-floating\s+0\.500\s+qp-floating\s+0\.500\s+in-floating\s+0\.500\s+qn-floating\s+0\.400\s+spread 0\.100 tolerance 0\.005 not met$} $report] \
+        [regexp {ip-net_upper} $report]
+} -result {1 0}
+
 # Unequal members in either order
 test wiring-3 {the larger member first gives the spread and the worst orbit} -body {
     set report [wiring wiring_larger_first.spice]
