@@ -5,12 +5,14 @@ configure {*}$argv
 source [file join [file dirname [info script]] .. benches lib model.tcl]
 set pi [expr {acos(-1)}]
 
-# Tank of 5 nH and 7.54 ohm differential, 0.75 pF differential, r with tc1 3.8e-3
-proc tank_params {} {
+# Tank of 5 nH and 7.54 ohm differential, 0.75 pF differential, r with tc1 3.8e-3,
+# with uncoupled halves unless a common-mode inductance is given
+proc tank_params {{l_common 2.5e-9}} {
     set tank {}
     foreach t {0 27 37 70} {
-        dict set tank $t [dict create l_half 2.5e-9 \
-            r_half [expr {3.77 * (1 + 3.8e-3 * ($t - 27))}] c_node 1.5e-12 r_cap 0.0]
+        dict set tank $t [dict create l_half 2.5e-9 l_common $l_common \
+            r_half [expr {3.77 * (1 + 3.8e-3 * ($t - 27))}] r_common [expr {3.77 * (1 + 3.8e-3 * ($t - 27))}] \
+            c_node 1.5e-12 r_cap 0.0]
     }
     return $tank
 }
@@ -65,7 +67,7 @@ test tank-2 {drift of the tank alone from its loss} -body {
 } -result {1 1}
 
 test tank-3 {differential admittance of the tank} -body {
-    set tank [dict create l_half 2.5e-9 r_half 3.77 c_node 1.5e-12 r_cap 0.0]
+    set tank [dict create l_half 2.5e-9 l_common 0.441e-9 r_half 3.77 r_common 3.77 c_node 1.5e-12 r_cap 0.0]
     set omega [expr {2 * $pi * 2.4e9}]
     lassign [model::tank_admittance $tank $omega] g b
     set z_re 7.54
@@ -129,6 +131,25 @@ test harmonic-2 {common-mode second harmonic lowers the frequency by 2/3 (I2/V1)
     set shift [expr {([model::frequency $params 32 27] / [model::frequency $plain 32 27] - 1) * 1e6}]
     expr {abs($shift + 100) < 3}
 } -result 1
+
+test harmonic-coupled {coupled halves scale the common-mode second harmonic's shift by their node reactance at twice the carrier} -body {
+    set omega [expr {1.0 / sqrt(5e-9 * 0.75e-12)}]
+    set c2 [expr {100e-6 * 3 * ($omega * 0.75e-12) ** 2 / 2}]
+    set shifts {}
+    foreach l_common {2.5e-9 0.441e-9} {
+        set params [dict create tank [tank_params $l_common] core [flat_core [list c2 $c2]]]
+        set plain [dict create tank [tank_params $l_common] core [flat_core {}]]
+        lappend shifts [expr {[model::frequency $params 32 27] / [model::frequency $plain 32 27] - 1}]
+    }
+    set reactance {}
+    foreach l_common {2.5e-9 0.441e-9} {
+        set y_node [model::add [list 0.0 [expr {2 * $omega * 1.5e-12}]] [model::inverse [list 3.77 [expr {2 * $omega * $l_common}]]]]
+        lappend reactance [lindex [model::inverse $y_node] 1]
+    }
+    set ratio [expr {[lindex $shifts 1] / [lindex $shifts 0]}]
+    set expected [expr {[lindex $reactance 1] / [lindex $reactance 0]}]
+    list [expr {$ratio < 0}] [expr {abs($ratio / $expected - 1) < 0.05}]
+} -result {1 1}
 
 test harmonic-3 {twice the harmonic current squared gives twice the shift} -body {
     set plain [dict create tank [tank_params] core [flat_core {}]]

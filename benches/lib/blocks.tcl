@@ -365,27 +365,32 @@ proc blocks::in_folder {script} {
 }
 
 # Tank alone
-# Each node is driven on its own, so the source at the centre tap carries the
-# inductor half and the source at vss carries the MIM.
 proc blocks::tank {temperatures {supply ""}} {
     if {$supply eq ""} {
         set supply [setting vdd]
     }
     set frequency 2.4e9
+
+    # Drive the nodes once in common mode and once differentially, because the
+    # inductor's halves are coupled and each mode sees its own inductance.
     set lines [prefix "tank block run" $supply]
     lappend lines \
         "vcentre centre 0 {supply}" \
         "vground ground 0 0" \
         "vp p 0 dc {supply} ac 1" \
-        "vn n 0 {supply}"
+        "vn n 0 dc {supply} ac 1"
     lappend lines {*}[instances {xtanki {p n centre ground}}]
     lappend lines \
         ".control" \
         "set num_threads=1"
     foreach t $temperatures {
         lappend lines "option temp=$t" \
+            "alter @vn\[acphase\]=0" \
             "ac lin 1 $frequency $frequency" \
-            "wrdata tank_$t.txt i(vcentre) i(vground)"
+            "wrdata tank_common_$t.txt i(vcentre) i(vground)" \
+            "alter @vn\[acphase\]=180" \
+            "ac lin 1 $frequency $frequency" \
+            "wrdata tank_diff_$t.txt i(vp)"
     }
     lappend lines "echo run_complete" ".endc"
     set deck [write_deck [path tank.sp] $lines]
@@ -393,13 +398,21 @@ proc blocks::tank {temperatures {supply ""}} {
 
     set omega [expr {2 * $model::pi * $frequency}]
     set result {}
+    # In common mode both halves feed the tap and both MIMs the ground; in the
+    # differential run the source at p carries one half and one MIM.
     foreach t $temperatures {
-        lassign [measure::read_table [path tank_$t.txt] 6 1] - ind_re ind_im - cap_re cap_im
-        set z_ind [model::inverse [list [lindex $ind_re 0] [lindex $ind_im 0]]]
-        set z_cap [model::inverse [list [lindex $cap_re 0] [lindex $cap_im 0]]]
+        lassign [measure::read_table [path tank_common_$t.txt] 6 1] - common_re common_im - cap_re cap_im
+        lassign [measure::read_table [path tank_diff_$t.txt] 3 1] - drive_re drive_im
+        set y_cap [list [expr {[lindex $cap_re 0] / 2.0}] [expr {[lindex $cap_im 0] / 2.0}]]
+        set z_common [model::inverse [list [expr {[lindex $common_re 0] / 2.0}] [expr {[lindex $common_im 0] / 2.0}]]]
+        set z_ind [model::inverse [list [expr {-[lindex $drive_re 0] - [lindex $y_cap 0]}] \
+            [expr {-[lindex $drive_im 0] - [lindex $y_cap 1]}]]]
+        set z_cap [model::inverse $y_cap]
         dict set result $t [dict create \
             r_half [lindex $z_ind 0] \
             l_half [expr {[lindex $z_ind 1] / $omega}] \
+            r_common [lindex $z_common 0] \
+            l_common [expr {[lindex $z_common 1] / $omega}] \
             r_cap [lindex $z_cap 0] \
             c_node [expr {-1.0 / ($omega * [lindex $z_cap 1])}]]
     }

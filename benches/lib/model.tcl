@@ -68,7 +68,7 @@ proc model::tank_at {params temperature} {
     set tank [dict get $params tank]
     set temps [sorted_keys $tank]
     set result {}
-    foreach field {l_half r_half c_node r_cap} {
+    foreach field {l_half r_half l_common r_common c_node r_cap} {
         set ys {}
         foreach t $temps {
             lappend ys [dict get $tank $t $field]
@@ -85,9 +85,14 @@ proc model::cap_admittance {tank omega} {
     return [inverse $zc]
 }
 
-# Inductor branch of one node, from the centre tap
+# Inductor branch of one node, from the centre tap, in the differential mode
+# and in the common mode (the coupled halves give each its own inductance)
 proc model::inductor_admittance {tank omega} {
     return [inverse [list [dict get $tank r_half] [expr {$omega * [dict get $tank l_half]}]]]
+}
+
+proc model::common_admittance {tank omega} {
+    return [inverse [list [dict get $tank r_common] [expr {$omega * [dict get $tank l_common]}]]]
 }
 
 # Differential admittance of the tank
@@ -144,7 +149,7 @@ proc model::harmonic_susceptance {tank core c_core omega} {
         set y_core [list 0.0 [expr {$w * $c_core}]]
         set z_diff [inverse [add [tank_admittance $tank $w] $y_core]]
         set y_core_node [list 0.0 [expr {2.0 * $w * $c_core}]]
-        set z_node [inverse [add [add [cap_admittance $tank $w] [inductor_admittance $tank $w]] $y_core_node]]
+        set z_node [inverse [add [add [cap_admittance $tank $w] [common_admittance $tank $w]] $y_core_node]]
         set sum [expr {$sum + $n * ([lindex $z_diff 1] * [dict get $core d$n] \
                                     + 2.0 * [lindex $z_node 1] * [dict get $core c$n])}]
     }
