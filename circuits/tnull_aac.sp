@@ -80,9 +80,8 @@ xmirrorout vtail mirror vss vss sg13_lv_nmos w=0.3u l=8u
 xpresource pretop pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 * five follower fingers of 0.5/0.5 um, so the follower carries 0.4 uA at the end of precharge
 xprelevel pretop pretop pretail vss sg13_lv_nmos w=2.5u l=0.5u ng=5
-* nine core tail fingers of 0.3/1 um, 0.22 uA each, so the follower is down to 4 nA at
-* vtail = 0.40 V on the fast corner at 0 C, the lowest regulated vtail
-xpretail pretail pretail vss vss sg13_lv_nmos w=2.7u l=1u ng=9
+* nine core tail fingers of 0.4/0.75 um, the core's unit, 0.22 uA each
+xpretail pretail pretail vss vss sg13_lv_nmos w=3.6u l=0.75u ng=9
 * one follower finger, tens of uA into vtail at enable
 xprefollow vdd pretop vtail vss sg13_lv_nmos w=0.5u l=0.5u
 * 0.5/0.13 um holds the follower gate at vss while en is low

@@ -3,11 +3,12 @@
 * have 157 units and coupling bit k has 2^k, so full scale is 63/157 = 0.401.
 
 * one degenerated stage with a split tail
-* The pair's fingers default to one 0.15/0.13 um finger a unit, the smallest
-* finger, so that bit 0 is one unit.
-.subckt tnull_core_stage dp dn gp gn gate vss units=1 rl=25.91u rw=1u pw={units*0.15u} png={units}
-xpp dp gp sp vss sg13_lv_nmos w={pw} l=0.13u ng={png}
-xpn dn gn sn vss sg13_lv_nmos w={pw} l=0.13u ng={png}
+.subckt tnull_core_stage dp dn gp gn gate vss units=1 rl=25.91u rw=1u
+* pair fingers 0.15/0.13 um, the smallest finger, so that bit 0 is one unit
+* The core's stage keeps them too: with 16 fingers of 1.475 um its phase moved
+* the typical corner's null from code 42 to 26 (trim bench, same drawn wiring).
+xpp dp gp sp vss sg13_lv_nmos w={units*0.15u} l=0.13u ng={units}
+xpn dn gn sn vss sg13_lv_nmos w={units*0.15u} l=0.13u ng={units}
 * degeneration, 38.5 kohm/units, 245 ohm in the core stage at 27 C
 * rhigh falls by 0.23 %/K, so the stage's ceiling of 2/R rises with the tank's loss
 * and the loop moves the bias, and with it the stage's phase, less from 0 to 70 C.
@@ -49,24 +50,21 @@ x5 dp dn gp gn g5 vss tnull_core_stage units=32 rl=0.704u
 .subckt tnull_core ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss
 
 * cross-coupled pairs, about 0.5 mA a side at the regulated amplitude
-* The pairs take 16 fingers of 1.475 um (the units' 23.6 um in all), because
-* their drain and source straps set the wiring on the tank nodes and split
-* sources. The degeneration is 12 by 2.03 um of rhigh (245 ohm, as 4 by 0.59 um),
-* ten times the area, because its mismatch set most of the quadrature error.
-xcorei ip in in ip vtail vss tnull_core_stage units=157 rl=2.03u rw=12u pw=23.6u png=16
-xcoreq qp qn qn qp vtail vss tnull_core_stage units=157 rl=2.03u rw=12u pw=23.6u png=16
+* The degeneration is 12 by 2.03 um of rhigh (245 ohm, as 4 by 0.59 um), ten
+* times the area, because its mismatch set most of the quadrature error.
+xcorei ip in in ip vtail vss tnull_core_stage units=157 rl=2.03u rw=12u
+xcoreq qp qn qn qp vtail vss tnull_core_stage units=157 rl=2.03u rw=12u
 
 * coupling gate resistors
-* 1.55 um of rppd (about 0.5 kohm) lags the coupling with the array's gate lines
-* (about 45 fF drawn), which gives the wanted mode (Q leads I) enough loop gain
-* over the other that a wrong-mode start at code 32 recovers at the fast corner.
-* The drawn lines' capacitance is ten times the gates', so the resistor is sized
-* on the extracted core for the lag that the schematic core was designed with.
-* A larger lag moves the null above code 56 at the fast corner.
-xrbp qn gbp vss rppd w=1u l=1.55u
-xrbn qp gbn vss rppd w=1u l=1.55u
-xrdp ip gdp vss rppd w=1u l=1.55u
-xrdn in gdn vss rppd w=1u l=1.55u
+* 2.1 um of rppd (about 0.65 kohm) lags the coupling with the array's gate lines
+* (about 22 fF drawn) by 7.1 degrees at code 63 (ratio bench, typical corner),
+* which gives the wanted mode (Q leads I) its loop-gain margin over the other
+* and raises the null code by about a code a degree. A larger lag moves the
+* null above code 56 at the fast corner.
+xrbp qn gbp vss rppd w=1u l=2.1u
+xrbn qp gbn vss rppd w=1u l=2.1u
+xrdp ip gdp vss rppd w=1u l=2.1u
+xrdn in gdn vss rppd w=1u l=2.1u
 
 * bit switches, shared by both arrays
 xs0 b0 g0 vtail en vss tnull_core_switch

@@ -16,8 +16,8 @@ khalves lp ln 0.7
 .model topmetal2 r tc1=3.8e-3 tnom=27
 
 * single-ended MIMs, four times the area of one differential MIM for half the mismatch
-* 1.62 pF each, which puts code 32 near 2.40 GHz with the extracted core, the
+* 1.60 pF each, which puts code 32 near 2.40 GHz with the extracted core, the
 * detector and the wire loads
-xcp p vss cap_cmim w=32.7u l=32.7u
-xcn n vss cap_cmim w=32.7u l=32.7u
+xcp p vss cap_cmim w=32.5u l=32.5u
+xcn n vss cap_cmim w=32.5u l=32.5u
 .ends tnull_tank

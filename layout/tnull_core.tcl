@@ -93,14 +93,12 @@ set stages {
 }
 set bits {b5 b4 b3 b2 b1 b0}
 set gate_nets {vtail b5 b4 b3 b2 b1 b0}
-set rppd_l 1.55
+set rppd_l 2.1
 
-# unit fingers: tails 0.4/0.75 um (pitch 1.13), bit pairs 0.15/0.13 um (pitch 0.57);
-# the core pair has 16 fingers of 1.475/0.13 um (pitch 0.51)
+# unit fingers: tails 0.4/0.75 um (pitch 1.13), pairs 0.15/0.13 um (pitch 0.57)
 proc tail_width {nf} { return [expr {0.3 + 1.13*$nf}] }
 proc pair_width {nf} { return [expr {0.3 + 0.57*$nf}] }
-set core_pair_nf 16
-set core_pair_w 1.475
+set core_pair_rows {40 39 39 39}
 set core_tail_rows {26 26 26 26 26 27}
 
 # inner edge of the pair column; the gap inside it holds the degeneration resistors
@@ -110,6 +108,7 @@ set v_gate [expr {$gap + 1.5}]
 # The core's band holds no bit resistor, so its pair and tails sit nearer the axis.
 set gap_core 2.3
 set v_spine_sp [expr {$gap_core - 0.4}]
+set v_cross [expr {$gap_core - 1.3}]
 
 # heights from the horizontal axis (um): the feed channel, the bits' bands,
 # the core's crossovers and pair, then the core's tail rows
@@ -121,8 +120,8 @@ set u_bits 6.6
 set band_pitch 2.5
 set bit_rows 7
 set u_core_pair [expr {$u_bits + ($bit_rows - 1)*$band_pitch + 4.8}]
-set u_core [expr {$u_core_pair + 2.5}]
 set row_pitch 2.0
+set u_core [expr {$u_core_pair + $row_pitch*[llength $core_pair_rows] + 0.2}]
 
 # gate spines at the outer end and gate lines over the top
 set v_spines 46.0
@@ -187,26 +186,30 @@ proc degeneration {u rl rw} {
   return [expr {$total/2.0 - 0.19}]
 }
 
-# bit band: pair and tail of one bit side by side, their sources and the
-# resistor's terminal on one strap
-proc bit_pair {v u nf} {
-  global v_tank v_gate
+# pair row of nf unit fingers at (v, u): even columns sources on the caller's
+# strap at u + 0.215, odd columns drains on a strap at u - 0.55 to the tank line,
+# the gates on a strip above out to a via stack at v_gate
+proc pair_row {v u nf v_gate} {
+  global v_tank
   device sg13_lv_nmos $v $u 0 w 0.15 l 0.13 nf $nf topc 0 botc 0
   for {set i 0} {$i <= $nf} {incr i} {
     set vc [expr {$v + 0.15 + 0.57*$i}]
     lrect m1 [expr {$vc - 0.15}] [expr {$u + 0.05}] [expr {$vc + 0.15}] [expr {$u + 0.36}]
     if {$i % 2 == 0} {
-      lrect m2 [expr {$vc - 0.1}] [expr {$u - 0.35}] [expr {$vc + 0.1}] [expr {$u + 0.42}]
+      lrect m2 [expr {$vc - 0.1}] [expr {$u + 0.0}] [expr {$vc + 0.1}] [expr {$u + 0.72}]
       lvia via2 $vc [expr {$u + 0.215}]
     } else {
-      lrect m2 [expr {$vc - 0.1}] [expr {$u - 0.5}] [expr {$vc + 0.1}] [expr {$u + 0.40}]
-      lvia via2 $vc [expr {$u - 0.3}]
+      lrect m2 [expr {$vc - 0.1}] [expr {$u - 0.75}] [expr {$vc + 0.1}] [expr {$u + 0.40}]
+      lvia via2 $vc [expr {$u - 0.55}]
     }
   }
 
-  # drain strap below the pair to the tank line
-  strap $v_tank [expr {$v + 0.15 + 0.57*($nf - ($nf % 2 ? 0 : 1))}] [expr {$u - 0.3}]
-  lvia via3 $v_tank [expr {$u - 0.3}]
+  # drain strap below the pair to the tank line, apart from the source strap
+  # and with the source pads grown upwards, because the two nets' pads run
+  # side by side at every finger
+  set last [expr {$v + 0.15 + 0.57*($nf - ($nf % 2 ? 0 : 1))}]
+  strap [expr {min($v_tank, $v + 0.72)}] [expr {max($v_tank, $last)}] [expr {$u - 0.55}]
+  lvia via3 $v_tank [expr {$u - 0.55}]
 
   # gate strip with a contact over each finger, out to the coupling gate line
   lrect poly [expr {$v + 0.25}] [expr {$u + 0.51}] [expr {$v + 0.62 + 0.57*($nf-1)}] [expr {$u + 0.87}]
@@ -214,24 +217,35 @@ proc bit_pair {v u nf} {
     set vg [expr {$v + 0.435 + 0.57*$j}]
     lrect pc [expr {$vg - 0.08}] [expr {$u + 0.6}] [expr {$vg + 0.08}] [expr {$u + 0.76}]
   }
-  lrect m1 [expr {$v + 0.3}] [expr {$u + 0.58}] [expr {max($v + 0.62 + 0.57*($nf-1), $v_gate + 0.15)}] [expr {$u + 0.87}]
-  lrect m1 [expr {$v_gate - 0.15}] [expr {$u + 0.58}] [expr {$v_gate + 0.15}] [expr {$u + 1.2}]
-  stack $v_gate [expr {$u + 1.0}] 1 4
+  lrect m1 [expr {min($v + 0.3, $v_gate - 0.15)}] [expr {$u + 0.58}] [expr {max($v + 0.62 + 0.57*($nf-1), $v_gate + 0.15)}] [expr {$u + 0.87}]
+  lrect m1 [expr {$v_gate - 0.15}] [expr {$u + 0.58}] [expr {$v_gate + 0.15}] [expr {$u + 1.46}]
+  stack $v_gate [expr {$u + 1.2}] 1 4
   return [pair_width $nf]
 }
 
+# bit band: pair and tail of one bit side by side, their sources and the
+# resistor's terminal on one strap
 proc bit_band {u stage nf} {
   global gap v_gate
-  set w [bit_pair $gap $u $nf]
+  set w [pair_row $gap $u $nf $v_gate]
   set v_tail [expr {max($gap + $w + 1.0, $v_gate + 0.8)}]
   tail_block $v_tail [expr {$u - 0.885}] $nf $stage
   return [expr {$v_tail + 0.15 + 1.13*($nf - ($nf % 2 ? 0 : 1))}]
 }
 
-# core: the pair with its gate strip facing the bits, six tail rows above it,
-# the resistor beside them across the axis
+# core: four pair rows, six tail rows above them, the resistor beside the
+# tails across the axis
 proc core_side {} {
-  global gap_core u_core row_pitch core_tail_rows u_core_pair core_pair_nf core_pair_w v_spine_sp v_tank
+  global gap_core u_core row_pitch core_tail_rows u_core_pair core_pair_rows v_spine_sp v_cross
+  set u $u_core_pair
+  foreach nf $core_pair_rows {
+    pair_row $gap_core $u $nf $v_cross
+    strap $v_spine_sp [expr {$gap_core + 0.15 + 0.57*($nf - ($nf % 2))}] [expr {$u + 0.215}]
+    lvia via3 $v_spine_sp [expr {$u + 0.215}]
+    set u [expr {$u + $row_pitch}]
+  }
+  lrect m4 [expr {$v_cross - 0.15}] [expr {$u_core_pair + 0.94}] [expr {$v_cross + 0.15}] [expr {$u - $row_pitch + 1.46}]
+
   set u $u_core
   foreach nf $core_tail_rows {
     tail_block $gap_core $u $nf vtail
@@ -239,32 +253,9 @@ proc core_side {} {
     lvia via3 $v_spine_sp [expr {$u + 1.1}]
     set u [expr {$u + $row_pitch}]
   }
-  set u_last [expr {$u - $row_pitch + 1.1}]
-
-  # pair: drains on a strap low over the fingers, sources on one high over them
-  set u $u_core_pair
-  device sg13_lv_nmos $gap_core $u 0 w $core_pair_w l 0.13 nf $core_pair_nf topc 0 botc 0
-  for {set i 0} {$i <= $core_pair_nf} {incr i} {
-    set vc [expr {$gap_core + 0.15 + 0.51*$i}]
-    lvia via2 $vc [expr {$u + ($i % 2 ? 0.5 : 1.35)}]
-  }
-  set v_end [expr {$gap_core + 0.15 + 0.51*$core_pair_nf}]
-  strap $v_spine_sp $v_end [expr {$u + 1.35}]
-  lvia via3 $v_spine_sp [expr {$u + 1.35}]
-  strap [expr {$gap_core + 0.66}] $v_tank [expr {$u + 0.5}]
-  lvia via3 $v_tank [expr {$u + 0.5}]
 
   # source spine on M4
-  lrect m4 [expr {$v_spine_sp - 0.15}] [expr {$u + 1.2}] [expr {$v_spine_sp + 0.15}] [expr {$u_last + 0.15}]
-
-  # gate strip under the fingers, out to the crossover in the gap
-  lrect poly [expr {$gap_core + 0.24}] [expr {$u - 0.36}] [expr {$gap_core + 0.57 + 0.51*($core_pair_nf-1)}] $u
-  for {set j 0} {$j < $core_pair_nf} {incr j} {
-    set vg [expr {$gap_core + 0.405 + 0.51*$j}]
-    lrect pc [expr {$vg - 0.08}] [expr {$u - 0.26}] [expr {$vg + 0.08}] [expr {$u - 0.1}]
-  }
-  lrect m1 [expr {$gap_core - 1.0}] [expr {$u - 0.36}] [expr {$gap_core + 0.6 + 0.51*($core_pair_nf-1)}] [expr {$u - 0.07}]
-  return [expr {$u - 0.215}]
+  lrect m4 [expr {$v_spine_sp - 0.15}] [expr {$u_core_pair + 0.065}] [expr {$v_spine_sp + 0.15}] [expr {$u - $row_pitch + 1.25}]
 }
 
 # one half: both sides of the core and of every bit, the resistors across the axis
@@ -276,7 +267,7 @@ proc draw_half {half} {
   puts "core, half $half"
   foreach s {-1 1} {
     set side $s
-    set u_gate_strip [core_side]
+    core_side
   }
   lassign [lindex $stages 0] name units rl rw
   set v_term [degeneration [expr {$u_core - 0.5}] $rl $rw]
@@ -289,14 +280,12 @@ proc draw_half {half} {
 
   # crossovers on M5: each tank line to the other side's core gate, between
   # grounded lines, so that both see the same neighbours
-  set u_cross_a [expr {$u_core_pair - 1.2}]
-  set u_cross_b [expr {$u_core_pair - 2.0}]
-  global gap_core
-  set v_cross [expr {$gap_core - 0.8}]
+  set u_cross_a [expr {$u_core_pair - 1.4}]
+  set u_cross_b [expr {$u_core_pair - 2.2}]
+  global v_cross
   foreach s {-1 1} u_cross [list $u_cross_a $u_cross_b] {
     set side $s
-    stack $v_cross $u_gate_strip 1 4
-    lrect m4 [expr {$v_cross - 0.15}] [expr {$u_cross - 0.2}] [expr {$v_cross + 0.15}] [expr {$u_gate_strip + 0.26}]
+    lrect m4 [expr {$v_cross - 0.15}] [expr {$u_cross - 0.2}] [expr {$v_cross + 0.15}] [expr {$u_core_pair + 1.46}]
     lvia via4 $v_cross $u_cross
     lrect m5 [expr {$v_cross + 0.2}] [expr {$u_cross - 0.2}] [expr {-$v_tank - 0.2}] [expr {$u_cross + 0.2}]
     lvia via4 [expr {-$v_tank}] $u_cross
@@ -347,15 +336,15 @@ proc draw_half {half} {
     }
     set u [expr {$u + $band_pitch}]
   }
-  set u_top [expr {$u - $band_pitch + 1.26}]
+  set u_top [expr {$u - $band_pitch + 1.46}]
 
   # tank lines up to the core pair and coupling gate lines up to the last
   # bit, both down into the channel. The gate lines start at the same height
   # on both sides, so that each runs as far along its tank line.
-  global t_feed t_out_a t_out_b
+  global t_feed t_out_a t_out_b core_pair_rows row_pitch
   foreach s {-1 1} {
     set side $s
-    lrect m4 [expr {$v_tank - 0.2}] [expr {$t_feed - 0.2}] [expr {$v_tank + 0.2}] [expr {$u_core_pair + 0.65}]
+    lrect m4 [expr {$v_tank - 0.2}] [expr {$t_feed - 0.2}] [expr {$v_tank + 0.2}] [expr {$u_core_pair + $row_pitch*([llength $core_pair_rows] - 1) - 0.4}]
     lrect m4 [expr {$v_gate - 0.15}] [expr {$t_out_b - 0.15}] [expr {$v_gate + 0.15}] $u_top
   }
 
