@@ -4,7 +4,7 @@ CONFIG := signoff/tnull_osc.toml
 CORNER ?= typ
 SIGNOFF ?= signoff
 
-.PHONY: sim test own signoff pending layout plots stage aac loop halving crossed clean
+.PHONY: sim test own signoff pending layout plots stage aac loop halving crossed decomposition clean
 
 # Run the whole oscillator at one corner
 sim: layout
@@ -58,6 +58,23 @@ stage aac loop: layout
 # Trim bench at the typical corner with the transistor points' step halved
 halving: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner typ --at step=2.5e-12 --out build/halving
+
+# Quadrature error with mismatch on one group of devices at a time, and on all
+# of them, over the same seeds at the typical corner
+# A group's run that misses the quadrature row still has its figures, so the
+# summary, not the exit status, judges each run.
+SAMPLES ?= 10
+GROUPS := mims core_rhigh core_tails core_pairs arrays rest
+decomposition: layout
+	@mkdir -p build/decomposition
+	@for group in whole $(GROUPS); do \
+	  option=; [ $$group = whole ] || option="--at mismatch_group=\"$$group\""; \
+	  echo "quad bench, mismatch group $$group, $(SAMPLES) samples"; \
+	  $(SIGNOFF) sim $(CONFIG) quad --corner typ --samples $(SAMPLES) -j 1 $$option \
+	    --out build/decomposition/$$group > build/decomposition/$$group.log 2>&1 || true; \
+	  tail -3 build/decomposition/$$group.log; \
+	done
+	tclsh benches/decomposition.tcl build/decomposition $(SAMPLES) $(GROUPS)
 
 # Block benches at the crossed corners, and the whole oscillator at fast and 0 C
 CROSSED := benches/crossed.toml

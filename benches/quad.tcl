@@ -2,6 +2,7 @@
 source [file join [file dirname [info script]] lib points.tcl]
 source [file join [file dirname [info script]] lib search.tcl]
 source [file join [file dirname [info script]] lib report.tcl]
+source [file join [file dirname [info script]] lib mismatch.tcl]
 
 set room 27
 set step 10e-12
@@ -13,6 +14,49 @@ blocks::say "corner [blocks::setting corner], seed [blocks::setting seed]"
 
 # check the cells
 report::require_cells {tnull_tank tnull_core tnull_aac tnull_bias}
+
+# keep mismatch on one group of devices when the run names one
+# signoff also writes the value into the header as a .param, which ngspice
+# reads only as a quoted string, so the group must come in double quotes.
+set group ""
+if {[info exists ::env(SIGNOFF_MISMATCH_GROUP)]} {
+    set given $::env(SIGNOFF_MISMATCH_GROUP)
+    if {![regexp {^"(\w+)"$} $given -> group]} {
+        report::missing "mismatch group $given: give it in double quotes, as --at 'mismatch_group=\"core_rhigh\"'"
+        report::finish
+    }
+    set handle [open [blocks::setting netlist] r]
+    set text [read $handle]
+    close $handle
+    if {[catch {mismatch::netlist_for $text $group} restricted]} {
+        report::missing "mismatch group $group: $restricted"
+        report::finish
+    }
+    set path [file join [blocks::setting dir] cells_$group.spice]
+    set handle [open $path w]
+    puts $handle [dict get $restricted text]
+    close $handle
+    dict set blocks::settings netlist $path
+    blocks::say "mismatch on group $group alone, mm_ok=0 on every other device ([join [lmap {name count} \
+        [dict get $restricted counts] {format "%s %d" $name $count}] {, }] cards), netlist $path"
+
+    # probe the group's first device in the block runs and the transient
+    lassign [dict get $restricted first] cell device model
+    set instance ""
+    foreach line [blocks::top_lines] {
+        if {[blocks::line_model $line] eq $cell} {
+            set instance [string tolower [lindex $line 0]]
+            break
+        }
+    }
+    if {$instance eq ""} {
+        report::missing "the top level places no $cell, which holds the probed device of group $group"
+        report::finish
+    }
+    lassign [mismatch::probe $model] type suffix parameter nominal
+    set blocks::draw_probes [list group_draw $type $instance.$device$suffix $parameter]
+    blocks::say "probed device of the group: $instance.$device ($model, $parameter)"
+}
 
 # block runs of this sample and its search
 # Every block run places all the cells of the top in its order, so that it
@@ -53,22 +97,46 @@ if {[dict exists $entry error]} {
 }
 
 # compare one mismatch draw of the block runs with the transient's
+# With one group chosen, the group's first device is compared too, and the
+# tail must have drawn exactly where the group holds it.
+set names tail_delvto
+if {$group ne ""} {
+    lappend names group_draw
+}
+set logs [list [lindex [lsort [glob -nocomplain [blocks::path core_c*_t${room}_*.log]]] 0] [blocks::path point_transient.log]]
 set draws {}
-foreach log [list [lindex [lsort [glob -nocomplain [blocks::path core_c*_t${room}_*.log]]] 0] [blocks::path point_transient.log]] {
-    set value ""
+foreach log $logs {
+    set text ""
     if {$log ne "" && [file readable $log]} {
         set handle [open $log r]
-        regexp {tail_delvto = (\S+)} [read $handle] -> value
+        set text [read $handle]
         close $handle
     }
-    lappend draws $value
+    foreach name $names {
+        set value ""
+        regexp "$name = (\\S+)" $text -> value
+        dict lappend draws $name $value
+    }
 }
-lassign $draws block transient
+lassign [dict get $draws tail_delvto] block transient
 blocks::say "threshold shift of the core I tail (xcorei.xtp): block run $block V, transient $transient V"
 if {![measure::finite $block] || ![measure::finite $transient]} {
     report::fail "the core tail's threshold shift was not found in a block run and in the transient"
 } elseif {$block != $transient} {
     report::fail "the block runs and the transient drew other mismatch numbers"
+} elseif {$group ne "" && ($block == 0) != ($group ne "core_tails")} {
+    report::fail "the core tail's threshold shift is $block V, against mismatch group $group"
+}
+if {$group ne ""} {
+    lassign [dict get $draws group_draw] block transient
+    blocks::say "$parameter of [lindex $blocks::draw_probes 2]: block run $block, transient $transient"
+    if {![measure::finite $block] || ![measure::finite $transient]} {
+        report::fail "the draw of group $group's device was not found in a block run and in the transient"
+    } elseif {$block != $transient} {
+        report::fail "the block runs and the transient drew other numbers for group $group"
+    } elseif {$block == $nominal} {
+        report::fail "group $group's device kept its nominal $parameter, so it drew no mismatch"
+    }
 }
 
 report::finish

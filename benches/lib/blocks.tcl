@@ -26,6 +26,7 @@ namespace eval blocks {
     variable fixed_amplitude 0.4
     variable loop_ready 1
     variable same_draws 0
+    variable draw_probes {}
     variable residuals {}
 }
 
@@ -141,6 +142,18 @@ proc blocks::core_probe {what} {
 # View of the core that the netlist holds
 proc blocks::core_view {} {
     return [expr {[core_probe sp] eq "xcorei_sp" ? "extracted" : "schematic"}]
+}
+
+# Lines that print the mismatch draws of the probed devices
+# Each probe is a name, the vector's type letter, the device below the top's
+# instances and its parameter. The prefix places the top in a deck.
+proc blocks::draw_probe_lines {prefix} {
+    variable draw_probes
+    set lines {}
+    foreach {name type device parameter} $draw_probes {
+        lappend lines "let $name = @$type.$prefix$device\[$parameter\]" "echo $name = \$&$name"
+    }
+    return $lines
 }
 
 # Lines of the top level, continuations joined
@@ -477,7 +490,8 @@ proc blocks::drive_deck {name kind run} {
             "let tail_vdss = @n.xcore.[core_probe tail].nsg13_lv_nmos\[vdss\]" \
             "echo tail_vdss = \$&tail_vdss" \
             "let tail_delvto = @n.xcore.[core_probe tail].nsg13_lv_nmos\[delvto\]" \
-            "echo tail_delvto = \$&tail_delvto"
+            "echo tail_delvto = \$&tail_delvto" \
+            {*}[draw_probe_lines ""]
     }
     lappend lines \
         "save $saves" \

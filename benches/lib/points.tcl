@@ -255,6 +255,7 @@ proc points::deck {name code temperature supply start options} {
         "echo steps_run = \$&steps" \
         "let tail_delvto = @n.xosc.xcore.[blocks::core_probe tail].nsg13_lv_nmos\[delvto\]" \
         "echo tail_delvto = \$&tail_delvto" \
+        {*}[blocks::draw_probe_lines xosc.] \
         "wrdata $name.txt v(ip)-v(in) v(qp)-v(qn) v(xosc.vtail) v(xosc.xaac.hold) i(vvdd) v(xosc.xcore.[blocks::core_probe sp])" \
         "echo run_complete" \
         ".endc"

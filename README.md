@@ -168,6 +168,7 @@ already be installed.
 | `make stage`, `make aac`, `make loop` | Run the block benches of one core stage, of the amplitude loop's balance and of the loop's stability at every corner. |
 | `make crossed` | Runs the block benches at the crossed corners, and the whole oscillator at the fast process and 0 C (see "Crossed corners" in doc/). |
 | `make halving` | Runs the trim bench at the typical corner with the transistor points' step halved to 2.5 ps. |
+| `make decomposition` | Runs the quad bench at the typical corner with mismatch on all devices and then on one group at a time (`SAMPLES=10` by default, the same seeds for each), and prints each group's mean and sigma of error_deg with their root-sum-square against the whole run's sigma. |
 
 ## Benches
 
