@@ -59,7 +59,7 @@ xnoise np nn vdd 0 tnull_tank
 inz np nn dc 0 ac 1
 
 * copy of one side of the core tail, for its saturation voltage at the regulated vtail
-xtailcopy copyd copyg 0 0 sg13_lv_nmos w=47.1u l=1u ng=157
+xtailcopy copyd copyg 0 0 sg13_lv_nmos w=62.8u l=0.75u ng=157
 vcopyd copyd 0 0.3
 vcopyg copyg 0 0
 

@@ -5,7 +5,7 @@
 
 * tail reference, ten units like the core's, fed by the bench
 iref vdd vref {10*iunit}
-xref vref vref 0 0 sg13_lv_nmos w=3u l=1u ng=10
+xref vref vref 0 0 sg13_lv_nmos w=4u l=0.75u ng=10
 rtail vref vtail 10k
 ctail vtail 0 1p
 

@@ -59,6 +59,7 @@ foreach code $codes {
 
 # production search on the model
 set code [report::searched_code $params "first-cut Tcl tank model fed by the block runs above"]
+blocks::say "searched code $code at the [blocks::setting corner] corner, against a window of 24 or more at every corner and 56 or less at the fast one"
 
 # block runs at the searched code
 # They join the model's samples, so the sweep and the points below start from

@@ -115,35 +115,45 @@ runs were repeated on the extracted core.
 
 tnull_core is drawn by layout/tnull_core.tcl, a Magic script that places the
 kit's sg13_lv_nmos, sg13_lv_pmos, rhigh and rppd devices from their generators
-and wires them. The block measures 681 by 58 um inside a ptap guard ring, with
+and wires them. The block measures 157 by 107 um inside a ptap guard ring, with
 every port labelled on metal in the top cell. `make layout` builds
 build/layout/tnull_core.gds, adds the EXTBlock and nSD layers that Magic leaves
 out of its resistors (layout/resistor_layers.py), extracts it with
 `signoff extract` and merges each device's parallel fingers
 (layout/merge.tcl). Every bench of both configurations simulates that netlist,
-which holds the schematic's 86 transistors and the dummies with the layout's wiring capacitance.
-
-`make layout` then prints that wiring capacitance (layout/wiring.tcl). It gives
-the total of each split source, tank node and coupling gate line against its aim,
-and the spread of every group of capacitances on the tank nodes that the
-rotation from I to Q maps onto each other. An aim that is not met is reported
-and does not stop the build.
+which holds the schematic's 86 transistors with the layout's wiring capacitance.
 
 ![Drawn core](doc/tnull_core_layout.png)
 
-The I half lies above the horizontal axis and the Q half below it as its mirror
-image. From the axis outwards each half holds:
+The coupling maps ip to qp, qp to in, in to qn and qn to ip, and the
+quadrature holds only where every capacitance on a tank node equals its image
+under that rotation. The drawing gives it in two steps. The Q half lies below
+the horizontal axis as the mirror image of the I half, with each net renamed by
+the rotation, and each half is the mirror image of itself about the vertical
+axis, with its p side (ip, the split sources sp and the gate line gbp) on the
+left and its n side on the right. Every degeneration resistor lies across the
+vertical axis between its stage's sp and sn. From the horizontal axis outwards
+each half holds:
 
 | Band | Content |
 |---|---|
-| gate lines | vtail and the six switched tail gates on Metal2, the core's sp line on Metal4 over them |
-| tail row | one row of 0.3/1 um fingers for the core and all six bits, each stage split into two blocks at equal distances from the row's centre, bit 0 on the centre, a dummy block at each end, and a substrate strip along the row |
-| source lines | the core's sn line, a grounded shield, then the bits' sp and sn lines |
-| pair rows | the core's pairs in two outer rows and the bits' pairs in a centre row, each pair interdigitated in ABBA groups, with the degeneration resistors, and the coupling gate resistors at the centre row's left end |
-| drain and gate lines | ip and in over each pair row, swapped between the left and right outer rows, and the coupling gate lines 1.3 um from them |
+| feed channel | the four coupling gate resistors across the horizontal axis, each tank line's feed and each coupling gate line on its own Metal3 track, grounded lines between the tracks |
+| bit bands | for each bit (two rows for bit 5) its pair and its tail row side by side, their sources on one strap to the resistor in the centre |
+| crossovers | the core's cross-coupled gates, each tank line to the other side's pair on Metal5, between two grounded lines |
+| core pairs | four rows of 0.15/0.13 um fingers, drains on a strap to the tank line, sources on a spine in the centre |
+| core tails | six rows of 0.4/0.75 um fingers beside the core's resistor, drains on the same spine |
+| gate lines | vtail and the six switched tail gates on Metal2, fed by spines at the outer ends |
 
-The bit switches sit in a column at the right end, where risers join the two
-halves' gate lines.
+The tank lines and the coupling gate lines run on Metal4 from the feed channel
+up the inner edge of the pair rows. The bit switches sit at the right end,
+where risers join the two halves' gate lines.
+
+`make layout` then prints the wiring capacitance (layout/wiring.tcl). It gives
+the total of each split source, tank node and coupling gate line against its aim,
+and the spread of every group of capacitances on the tank nodes that the
+rotation maps onto each other, within 0.2 fF between tanks and within 1 % of the
+largest member elsewhere. An aim that is not met is reported and does not stop
+the build, and signoff/pending lists it.
 
 ## Tools
 
