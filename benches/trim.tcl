@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] lib report.tcl]
 set block_temperatures {0 27 37 70}
 set codes {0 32 63}
 set point_temperatures {0 27 70}
+set wrong_mode_stop 0.5e-6
 set sweep {}
 for {set t 0} {$t <= 70} {incr t 5} {
     lappend sweep $t
@@ -82,7 +83,27 @@ set entries {}
 foreach t $point_temperatures {
     lappend entries ${t}c $params $t [blocks::setting vdd]
 }
-set outcome [points::run_set $code $entries {}]
+
+# wrong-mode start at the corner's temperature
+# It takes the start of the point at that temperature with the Q kick reversed
+# and runs in the points' batch at twice their step. At the typical corner a
+# 10 ps step read the phase within 0.001 degree of a 5 ps one, in half the
+# steps.
+set wrong_mode_step [expr {2 * $points::step}]
+set variants {}
+set wrong_mode_base ""
+foreach t $point_temperatures {
+    if {$t == [blocks::setting temp]} {
+        set wrong_mode_base ${t}c
+    }
+}
+if {$wrong_mode_base eq ""} {
+    report::fail "no transistor point at the corner's temperature of [blocks::setting temp] C for the wrong-mode start"
+} else {
+    lappend variants wrong_mode $wrong_mode_base \
+        [dict create step $wrong_mode_step stop $wrong_mode_stop mode wrong]
+}
+set outcome [points::run_set $code $entries {} $variants]
 
 # frequencies, settling, amplitude and drift
 set frequencies {}
@@ -131,6 +152,29 @@ if {[dict size $frequencies] == [llength $point_temperatures]} {
         {*}$changes {*}$model_changes]
     report::source "model against transistors ([blocks::core_view] core), change from 27 C to 0 C and to 70 C"
     report::figure model_error_ppm [measure::model_error $model_changes $changes] %.2f
+}
+
+# phase after the wrong-mode start
+# A run that ends in the wrong mode reads near -90 degrees, which is a figure
+# for the row to judge, so only a failed run or a missing phase fails here.
+if {[dict exists $outcome wrong_mode]} {
+    report::source "transistors of the whole circuit (tnull_osc, [blocks::core_view] core) at code $code,\
+        [blocks::setting temp] C and [blocks::setting vdd] V, [format %.0f [expr {1e9 * $wrong_mode_stop}]] ns\
+        at [format %.0f [expr {1e12 * $wrong_mode_step}]] ps from the block runs' state with Q lagging I,\
+        last [format %.0f [expr {1e9 * $points::window}]] ns"
+    set entry [dict get $outcome wrong_mode]
+    if {[dict exists $entry error]} {
+        report::fail "wrong-mode start: [dict get $entry error]"
+    } elseif {![measure::finite [dict get $entry result phase]]} {
+        report::fail "wrong-mode start: no phase of Q against I over the last window"
+    } else {
+        set run [dict get $entry result]
+        report::figure wrong_mode_phase_deg [dict get $run phase] %.2f
+        report::figure wrong_mode_steps [dict get $run steps] %d
+        blocks::say [format "wrong-mode start: phase %.2f deg over the last window and %.2f deg over the one before,\
+            amplitude I %.4f V Q %.4f V, frequency %.6f GHz" [dict get $run phase] [dict get $run phase_previous] \
+            [dict get $run amplitude_i] [dict get $run amplitude_q] [expr {[dict get $run frequency] / 1e9}]]
+    }
 }
 
 report::finish

@@ -239,5 +239,37 @@ test point-3 {a log without a settling check fails} -body {
     points::evaluate $name 2.4e9
 } -returnCodes error -match glob -result {*no settling check*}
 
+# Start of a point with its sensitivity
+proc deck_start {} {
+    return [dict create frequency 2.4e9 amplitude 0.4 vtail 0.45 hold 0.6 charge 1e-13 sensitivity 1.0]
+}
+
+proc kick_line {deck} {
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    regexp -line {^ikickq .*$} $text line
+    return [lrange $line 0 2]
+}
+
+test deck-1 {the wanted start kicks Q a quarter period ahead of I} -setup {
+    dict set blocks::settings header [file join $cases top_osc.sp]
+    dict set blocks::settings netlist [file join $cases extracted_fingers.spice]
+} -body {
+    kick_line [points::deck deck_wanted 32 27 1.2 [deck_start] {stop 0.5e-6}]
+} -result {ikickq qp qn}
+
+test deck-2 {the wrong-mode start reverses the Q kick} -body {
+    kick_line [points::deck deck_wrong 32 27 1.2 [deck_start] {stop 0.5e-6 mode wrong}]
+} -result {ikickq qn qp}
+
+test deck-3 {an unknown start mode fails} -body {
+    points::deck deck_other 32 27 1.2 [deck_start] {mode sideways}
+} -returnCodes error -result {unknown start mode sideways}
+
+test variant-1 {a variant without its entry fails before any run} -body {
+    points::run_set 32 {} {} [list wrong_mode 27c {stop 0.5e-6 mode wrong}]
+} -returnCodes error -result {variant wrong_mode names no entry 27c}
+
 file delete -force $scratch
 cleanupTests

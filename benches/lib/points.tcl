@@ -138,9 +138,10 @@ proc points::sensitivity {params code temperature start label} {
 # Whole-circuit deck
 # The bench feeds en, the bits and ibias through real source impedances. Two
 # short current pulses start the tanks at their settled amplitude with Q a
-# quarter period ahead of I, and are zero for the rest of the run. Unless the
-# options give a stop time, the run checks its frequency every 20 ns and stops
-# once two checks in a row find two consecutive windows in agreement.
+# quarter period ahead of I, or behind it when the options give mode wrong,
+# and are zero for the rest of the run. Unless the options give a stop time,
+# the run checks its frequency every 20 ns and stops once two checks in a row
+# find two consecutive windows in agreement.
 proc points::deck {name code temperature supply start options} {
     variable step
     variable window
@@ -150,7 +151,11 @@ proc points::deck {name code temperature supply start options} {
     variable settled_ppm
     variable kick_width
     variable source_resistance
-    set step [dict get [dict merge [dict create step $step] $options] step]
+    set options [dict merge [dict create step $step mode wanted] $options]
+    set step [dict get $options step]
+    if {[dict get $options mode] ni {wanted wrong}} {
+        error "unknown start mode [dict get $options mode]"
+    }
     set settle [expr {[dict exists $options stop] ? 0 : 1}]
     set stop [expr {$settle ? $limit : [dict get $options stop]}]
 
@@ -180,7 +185,7 @@ proc points::deck {name code temperature supply start options} {
     lappend lines \
         "xosc vdd 0 en ibias b0 b1 b2 b3 b4 b5 ip in qp qn tnull_osc" \
         "ikicki in ip [lindex $pulse 0]" \
-        "ikickq qp qn [lindex $pulse 1]" \
+        "ikickq [expr {[dict get $options mode] eq "wrong" ? "qn qp" : "qp qn"}] [lindex $pulse 1]" \
         ".ic v(xosc.vtail)=[dict get $start vtail] v(xosc.xaac.hold)=[dict get $start hold]" \
         ".control" \
         "set num_threads=1" \
@@ -363,15 +368,18 @@ proc points::between {values low high} {
 
 # Prepare, run and read a set of points
 # Each entry of the list is a label, its model parameters, temperature and
-# supply. The points run together, a few at a time, and each is read on its
-# own, so one that fails leaves the others' figures. Returns a dictionary of
-# label to start and result, or to the error.
-proc points::run_set {code entries options} {
+# supply. Each variant is a label, the label of an entry and options of its
+# own, and runs from that entry's start, so it costs no block runs. That start
+# keeps the integration error of the entry's step, even when the variant takes
+# another step. The points and variants run together, a few at a time, and
+# each is read on its own, so one that fails leaves the others' figures.
+# Returns a dictionary of label to start and result, or to the error.
+proc points::run_set {code entries options {variants {}}} {
     set options [dict merge [dict create step $points::step rounds 2] $options]
     set step [dict get $options step]
     set settle [expr {![dict exists $options stop]}]
-    set decks {}
     set starts {}
+    set runs {}
     foreach {label params temperature supply} $entries {
         set estimate [model::frequency $params $code $temperature]
         set integration [integration $params $temperature $estimate $step]
@@ -386,13 +394,33 @@ proc points::run_set {code entries options} {
                 $label [dict get $start sensitivity]]
         }
         dict set starts $label $start
-        lappend decks [deck "point_$label" $code $temperature $supply $start $options]
+        dict set runs $label [dict create temperature $temperature supply $supply options $options]
+    }
+
+    # add the variants on their entries' starts
+    foreach {label base own} $variants {
+        if {![dict exists $runs $base]} {
+            error "variant $label names no entry $base"
+        }
+        set run [dict get $runs $base]
+        dict set run options [dict merge $options $own]
+        dict set runs $label $run
+        dict set starts $label [dict get $starts $base]
+        blocks::say "variant $label starts from point $base with [join [lmap {key value} $own {list $key $value}] {, }]"
+    }
+
+    # run every deck in one batch
+    set decks {}
+    dict for {label run} $runs {
+        lappend decks [deck "point_$label" $code [dict get $run temperature] [dict get $run supply] \
+            [dict get $starts $label] [dict get $run options]]
     }
     set problems [blocks::in_folder {blocks::run_each $decks}]
     set outcome {}
-    foreach {label params temperature supply} $entries deck $decks {
+    foreach label [dict keys $runs] deck $decks {
         set start [dict get $starts $label]
         set problem [dict get $problems $deck]
+        set settle [expr {![dict exists $runs $label options stop]}]
         set sensitivity [expr {$settle ? [dict get $start sensitivity] : ""}]
         if {$problem eq "" && [catch {evaluate "point_$label" [dict get $start frequency] $settle $sensitivity} result]} {
             set problem $result

@@ -178,7 +178,7 @@ with the kit's resistor and MIM corners) and prints its number of time steps.
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | osc | deck | The whole oscillator at code 32 for 3 us from enable, with seeded tank noise, then 0.5 us from a forced wrong-mode state | freq_ghz, phase_deg (both runs), amp_i_mv, amp_q_mv, startup_ns, overshoot_pct, idd_ma, idle_ua, settle_pct, vtail_v, tail_vds_min_mv, tail_margin_mv |
-| trim | Tcl | Block runs of the tank, core and amplitude loop, the first-cut model, the production search on it, block runs at the searched code with the core's susceptance budget, the model's sweep, and the whole oscillator at the searched code at 0, 27 and 70 C | drift_max_ppm, drift_min_ppm, model_error_ppm, model_drift_max_ppm, model_drift_min_ppm, code, susceptance_own_change_us, susceptance_own_curvature_us, vtail_sensitivity_ratio, and for each point its frequency, settling residual, amplitude bound, plane error and tail margin |
+| trim | Tcl | Block runs of the tank, core and amplitude loop, the first-cut model, the production search on it, block runs at the searched code with the core's susceptance budget, the model's sweep, the whole oscillator at the searched code at 0, 27 and 70 C, and 0.5 us of it at the corner's temperature from the block runs' state with Q lagging I | drift_max_ppm, drift_min_ppm, model_error_ppm, model_drift_max_ppm, model_drift_min_ppm, code, susceptance_own_change_us, susceptance_own_curvature_us, vtail_sensitivity_ratio, wrong_mode_phase_deg, wrong_mode_steps, and for each point its frequency, settling residual, amplitude bound, plane error and tail margin |
 | push | Tcl | The same search at 27 C, then the whole oscillator at 1.14 and 1.26 V | push_ppm |
 | quad | Tcl | For each of 20 mismatch samples, the block runs and the search on that sample, then a short run of the whole oscillator | error_deg |
 | stage | deck | One core stage driven at 0.4 V differential peak, at the tail current that balances the tank's loss | kappa, b_ms, hd3_db, tail_ma |
@@ -199,6 +199,12 @@ frequency's sensitivity to amplitude leaves under 2 ppm as well. The
 sensitivity comes from two block runs balanced at the point's amplitude and at
 5 % more. The loop's block runs settle for 120 ns before they are read
 (see the note "Block runs of the loop read before the OTA settled").
+
+The trim bench's wrong-mode run starts from the state of the point at the
+corner's temperature with the Q tank's kick reversed, so that Q lags I by a
+quarter period. It runs for 0.5 us at twice the points' step (10 ps), without
+a settling check, in the same batch as the points, and its phase is read over
+the last 40 ns window. A run that ends in the wrong mode reads near -90 degrees.
 
 The quad bench's block runs place every cell of the top level in its order,
 with the cells that a run does not drive tied to ground, so that they draw the
