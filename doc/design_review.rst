@@ -341,3 +341,134 @@ Findings on the drawn core
      - push bench at typ: 324.4 ppm at code 32. osc bench: amplitudes of
        380.9, 373.3 and 384.7 mV (tank I; typ, slow, fast). trim bench: the
        drift rows of S1.
+
+
+Findings on the drawn core and the plan revised after it
+--------------------------------------------------------
+
+The first drawing (681 by 58 um, one common-centroid tail row for each tank)
+was reviewed by reading its extracted netlist and the logs of a CI run, and the
+plan revised after that review was reviewed again by hand calculation. The core
+was then drawn again, compact and symmetric. Figures below come from recorded
+runs of `signoff sim` on the second drawing at the revision that the README's
+results name, and from `make layout` for the wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The first drawing held 4.20 fF between ip and qp against 0.06, 0.01 and
+       0.06 fF on its images under the coupling's rotation (qp-in, in-qn,
+       qn-ip), from the order of the coupling feed risers. With that one
+       capacitor removed the osc bench at typ ran at 89.5 to 90.0 degrees
+       instead of 88.1.
+     - serious
+     - The Q half is the mirror image of the I half with each net renamed by
+       the rotation, and each half is its own mirror image with p and n
+       swapped. The feeds cross between the halves in a channel of Metal3
+       tracks with grounded lines between them, each gate line has a stub
+       under a feed so that every rotation group meets the same crossings,
+       and the core's crossovers run between grounded Metal5 lines.
+     - `make layout`: no capacitance between the tanks above 0.05 fF except
+       ip-in and qp-qn (13.29 and 13.35 fF, within 0.2 fF of each other). The
+       project row on the osc bench's phase, 89 to 91 degrees from enable and
+       from the wrong mode: {OSC_PHASE}.
+   * - H2
+     - Each split source of the core carried 121 to 131 fF of wiring and each
+       tank node 169 to 174 fF, which added about 6 degrees of lead to the
+       core stage, lowered the searched codes to 32, 10 and 43 and doubled the
+       frequency's sensitivity to amplitude.
+     - serious
+     - Each stage's tails sit beside its pair, the resistors lie across the
+       p and n sides in the middle, and the block measures 157 by 107 um. The
+       core's pair keeps its 0.15 um fingers, because wide fingers moved the
+       null to code 26 (see "Wide pair fingers in the compact core"), so its
+       pads carry more wiring than the budget.
+     - `make layout`: 69.3 fF on each core split source (aim 40), 93.9 fF on
+       each tank node (aim 80), 15.0 fF on each source of bit 5; the unmet
+       aims are in signoff/pending. trim bench: codes {CODES}.
+   * - H3
+     - The osc rows ran at code 32 at every corner, but a part is trimmed to
+       its corner's code. At the slow corner's code 10 the osc bench gave 83.6
+       degrees from enable and stayed in the wrong mode from the wrong-mode
+       start.
+     - serious
+     - The null codes are raised into a window (J2), and the trim bench starts
+       the whole circuit from the wrong mode at its searched code for 0.5 us
+       from the block runs' state.
+     - trim bench, project row wrong_mode_trimmed (85 to 95 degrees): {WRONG}.
+   * - H4
+     - The inductor's halves carried no mutual coupling, so the common mode
+       resonated at the carrier and the model's common-mode harmonic term had
+       the wrong size and sign.
+     - minor
+     - The halves couple with k = 0.7, each 1.47 nH, so that the differential
+       mode sees 5 nH and Q = 10 and the common mode resonates near 5.7 GHz.
+       The tank's block run measures both modes, and the model takes each.
+     - trim bench at typ on the first compact drawing: code 26 with the
+       coupled and with uncoupled halves, so the coupling moved the null by
+       less than a code. Frequency row: {FREQ}.
+   * - H5
+     - The quadrature budget had no measured decomposition. On the forecast
+       of the compact core the core stages' own mismatch set most of the
+       error (1.45 of 1.13 degrees in all), most of it from the 2.4 um^2
+       degeneration resistor (0.81 degree).
+     - serious
+     - The core's degeneration is 12 by 2.03 um of rhigh (24 um^2, ten times
+       the area, the same 245 ohm and temperature coefficient). The quad bench
+       takes a mismatch group (`make decomposition`), with mismatch switched
+       off on every other device.
+     - quad bench at typ, 20 samples: {QUAD}. Decomposition: {DECOMP}.
+   * - H6
+     - The plan fixed a floor plan instead of the wiring that the design can
+       afford.
+     - minor
+     - The plan states budgets on extracted wiring and a symmetry rule, and
+       the layout script chooses the floor plan.
+     - `make layout` prints the budgets and the rotation groups.
+   * - J1
+     - At the slow corner at 70 C the core tail ran 24.8 mV into triode; 50 mV
+       at 0.46 V needed 2.2 times the tail's W/L.
+     - serious
+     - The aim is 50 mV at the slow corner's own amplitude. Every tail finger
+       is 0.4/0.75 um, 1.6 times the W/L of 0.3/1 um at the same area.
+     - trim bench at slow, point at 70 C: {TAIL}.
+   * - J2
+     - The susceptance budget no longer held the codes in a window; the
+       first drawing spread them over 33 codes.
+     - serious
+     - The budget is a window of searched codes: 24 or more at every corner,
+       56 or less at fast, the spread within 32. The trim bench prints the code
+       against it, and two project rows judge it.
+     - trim bench: {CODES}.
+   * - J5
+     - The tail drains and pair sources of one side need 30 to 50 fF of strap
+       unless each side's fingers are grouped.
+     - minor
+     - Each side's fingers are grouped in rows beside their own stage.
+     - `make layout`: the core's tails and pairs put 69.3 fF on each split
+       source, 26.4 fF of it to its own tank node through the pair's pads.
+   * - J6
+     - The rotation swaps p and n inside each tank, which a mirror of the
+       halves alone does not give (3.0 and 4.4 fF on the first drawing's gate
+       lines).
+     - minor
+     - Each half is its own mirror image with p and n swapped.
+     - `make layout`: ip-gbp 4.45 fF against 4.47, 4.45 and 4.47 on its
+       images; of 14 printed groups 13 meet their tolerance, and the one that
+       does not spreads by 0.023 fF over 0.068 to 0.091 fF (listed).
+   * - J8
+     - Coupled halves change the common-mode resonance, the shorter lines
+       raise the frequency unless the MIMs are resized, and the decomposition
+       should decide the quadrature sizing.
+     - minor
+     - k = 0.7 keeps the common-mode resonance near 5.7 GHz, the MIMs are
+       32.5 um a side, and the decomposition is recorded (H5).
+     - Frequency row: {FREQ}.
+

@@ -118,7 +118,11 @@ set t_out_a 4.6
 set shields {1.6 2.8 4.0 5.2}
 set u_bits 6.6
 set band_pitch 2.5
-set bit_rows 7
+# a bit of more than 16 units takes two rows
+set bit_rows 0
+foreach stage [lrange $stages 1 end] {
+  incr bit_rows [expr {[lindex $stage 1] > 16 ? 2 : 1}]
+}
 set u_core_pair [expr {$u_bits + ($bit_rows - 1)*$band_pitch + 4.8}]
 set row_pitch 2.0
 set u_core [expr {$u_core_pair + $row_pitch*[llength $core_pair_rows] + 0.2}]

@@ -60,3 +60,19 @@ at the typical, slow and fast corners (osc bench on the extracted core, recorded
 runs). What remains comes from the core's sp line lying under the tail row and
 its sn line over it (121 against 131 fF) and from the bits' sp and sn lines
 (66 against 52 fF for bit 5).
+
+Later finding
+-------------
+
+A review of the extracted netlist found that the remaining error did not come
+from the core's sp and sn lines, which the mirror gives both tanks alike, but
+from 4.20 fF between ip and qp where the coupling feed risers of the two tanks
+ran side by side (qn, qp, ip, in at 0.5 um for about 40 um). The rotation that
+the coupling applies maps ip to qp, qp to in, in to qn and qn to ip, and the
+images of that capacitance held 0.06, 0.01 and 0.06 fF. With the one capacitor
+removed from the netlist, the osc bench ran at 89.5 to 90.0 degrees instead of
+88.1 at the typical corner. The second drawing keeps the tanks' feeds apart
+with grounded lines between them, draws each half as its own mirror image with
+p and n swapped, and `make layout` prints every group of capacitances that the
+rotation maps onto each other.
+

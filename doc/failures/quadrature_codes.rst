@@ -58,3 +58,31 @@ core's own row and a fast corner whose drift misses its row.
 Shorter core source lines would raise the codes without the lag (code 41 at the
 typical corner with the core sources' wiring removed from the netlist), but the
 common-centroid tail row sets their length.
+
+Review of the first drawing
+---------------------------
+
+A review of the extracted netlist found two causes that the attempts above did
+not reach:
+
+- The systematic part of the error (a mean of -2.85 degrees) came from one
+  unpaired capacitance of 4.20 fF between ip and qp, where the feed risers of
+  the two tanks ran side by side, against 0.06, 0.01 and 0.06 fF on its images
+  under the coupling's rotation. With that capacitor removed the osc bench ran
+  at 89.5 to 90.0 degrees instead of 88.1 at the typical corner.
+- The random part was set by the core stages' own mismatch, most of it by the
+  degeneration resistor of 0.59 by 4 um (a decomposition of the forecast netlist
+  with mismatch on one group at a time: 0.81 degree from the resistors, 0.27
+  from the core's tails, 0.18 from the MIMs, about 0.25 from the arrays). The
+  core's phase follows its current and degeneration, so their mismatch between
+  the tanks moved each sample's null by a sigma of 2.8 codes.
+
+Second drawing
+--------------
+
+The core was drawn again (see "Layout of the core" in the README): the halves
+are images of each other under the rotation, with p and n swapped inside each
+half, the feeds cross in a shielded channel, and the degeneration resistor is
+12 by 2.03 um, ten times the area at the same resistance. The searched codes
+rose to {CODES}, and the quad bench gave {QUAD}.
+

@@ -35,45 +35,38 @@ less from 0 to 70 C.
 ## Results
 
 The table gives each row of the specification with its worst value over the
-typical, slow and fast corners. Every figure comes from the CI run of
-`make test` on revision c63c510, that is `signoff run signoff/tnull_osc.toml`,
-whose spec/table.md holds the same figures. Every bench simulates the extracted
-core (the drawn tnull_core with its wiring capacitance) with the schematic
-tanks, amplitude loop and bias; signoff's table calls that view "schematic",
-because those three cells are not drawn. A row that is not met is listed, with
-its reason, in signoff/pending.
+typical, slow and fast corners. The figures come from recorded runs of
+`signoff sim signoff/tnull_osc.toml BENCH --corner CORNER` on the second
+drawing of the core (revisions 11bfc2b to fe1abb1, which change the benches'
+code but neither the circuits nor the layout), one bench at one corner at a
+time; CI runs the same benches whole. Every bench simulates the extracted core
+(the drawn tnull_core with its wiring capacitance) with the schematic tanks,
+amplitude loop and bias; signoff's table calls that view "schematic", because
+those three cells are not drawn. A row that is not met is listed, with its
+reason, in signoff/pending.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Drift from 0 to 70 C after trim | within ±200 ppm | -165.4 ppm (typ -144.7, slow -133.7 and +97.0) | fast | extracted core | trim bench |
-| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 324.4 ppm | typ | extracted core | push bench |
-| Start-up to 90 % of the amplitude | under 2 us | 1,361 ns | fast | extracted core | osc bench |
-| Quadrature error, sigma over mismatch | under 1.5 degrees | 2.27 degrees (not met; mean -2.85 degrees) | typ, 20 samples | extracted core | quad bench |
-| Differential amplitude, tank I | 340 to 460 mV | 373.3 and 384.7 mV | slow, fast | extracted core | osc bench |
-| Differential amplitude, tank Q | 340 to 460 mV | 375.1 and 388.5 mV | slow, fast | extracted core | osc bench |
-| Supply current at code 32 | under 6 mA | 2.58 mA | typ | extracted core | osc bench |
-| Frequency at code 32 | 2.352 to 2.448 GHz | 2.3949 GHz | typ | extracted core | osc bench |
-| Phase of Q against I, from enable | 85 to 95 degrees | 87.5 degrees (typ 88.1, fast 88.1) | slow | extracted core | osc bench |
-| Phase of Q against I, from the wrong mode | 85 to 95 degrees | 87.4 degrees (typ 87.5, fast 87.7) | slow | extracted core | osc bench |
-| Envelope overshoot after enable | under 20 % | 0.07 % | typ | extracted core | osc bench |
-| Model against transistors | under 80 ppm | 54.6 ppm (typ 25.5, slow 21.7) | fast | model and extracted core | trim bench |
-| Drift on the model (stretch) | within ±120 ppm | -213.4 ppm (not met; typ -119.3, slow -151.2 and +118.7) | fast | model | trim bench |
+| Drift from 0 to 70 C after trim | within ±200 ppm | {DRIFT_WORST} | {DRIFT_CORNER} | extracted core | trim bench |
+| Supply pushing, 1.14 to 1.26 V | under 400 ppm | {PUSH} | typ | extracted core | push bench |
+| Start-up to 90 % of the amplitude | under 2 us | {STARTUP} | | extracted core | osc bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | {QUAD_SHORT} | typ | extracted core | quad bench |
+| Differential amplitude, tank I | 340 to 460 mV | {AMP_I} | | extracted core | osc bench |
+| Differential amplitude, tank Q | 340 to 460 mV | {AMP_Q} | | extracted core | osc bench |
+| Supply current at code 32 | under 6 mA | {IDD} | typ | extracted core | osc bench |
+| Frequency at code 32 | 2.352 to 2.448 GHz | {FREQ_GHZ} | typ | extracted core | osc bench |
+| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | {PHASE} | | extracted core | osc bench |
+| Envelope overshoot after enable | under 20 % | {OVERSHOOT} | | extracted core | osc bench |
+| Model against transistors | under 80 ppm | {MODEL} | | model and extracted core | trim bench |
+| Drift on the model (stretch) | within ±120 ppm | {MODEL_DRIFT} | | model | trim bench |
 | Logic bench, flow slack and violations | | not built | | | |
 
 The drawn core's own configuration, `signoff run signoff/tnull_core.toml`,
-passes DRC, LVS and extraction and ends with SIGNOFF PASS:
+judges DRC, LVS and extraction and the rows of the ratio bench:
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Coupling ratio m at code 63 (locked) | 0.38 to 0.42 | 0.401 | 0.401 | 0.401 |
-| I against Q coupling gain, code 63 and code 35 | within ±0.5 % | -0.14 and -0.15 % | -0.14 and -0.15 % | -0.16 and -0.16 % |
-| I against Q coupling phase, code 63 and code 35 | within ±0.5 degree | -0.03 and -0.04 degree | -0.04 and -0.05 degree | -0.03 and -0.04 degree |
-| Coupling lag at code 63 | 3 to 10 degrees | 6.6 degrees | 6.0 degrees | 6.6 degrees |
-
-Both planted faults of the core are caught: a bit 4 drawn and netlisted with 32
-units gives m = 0.50, and the shield over the bits' source lines drawn without
-its mirror in the Q half parts the couplings by 0.63 and 0.75 degree at the
-searched code (typ, slow).
+{RATIO_TABLE}
 
 The trim bench's block runs at the searched code give the core's budgets. The
 core's own susceptance is its susceptance less the coupling current's share,
@@ -81,35 +74,20 @@ which follows the core's conductance and is what trims the tank.
 
 | Figure | Aim | typ | slow | fast |
 |---|---|---|---|---|
-| Searched code | 8 to 56 | 32 | 10 | 43 |
-| Own susceptance change, 0 to 70 C | within ±40 uS | -2.2 uS | -63.1 uS (not met) | +20.2 uS |
-| Own susceptance curvature | under 2 uS | -0.04 uS | 1.39 uS | -1.81 uS |
-| Conductance against vtail at 70 C, share of 27 C | at least 0.5 | 0.67 | 0.64 | 0.75 |
-| Whole circuit against the block runs' amplitude | within 1 % | -0.34 % | +0.52 % | -0.63 % |
-| Tail margin over saturation at 70 C | at least 50 mV | 224 mV | -24.8 mV (not met) | 422 mV |
-| Stage compression kappa (stage bench, recorded runs) | 0.3 or less | 0.384 (not met) | 0.372 (not met) | 0.391 (not met) |
+| Searched code | 24 or more, at fast 56 or less | 44 | 25 | 52 |
+| Own susceptance change, 0 to 70 C | within ±40 uS | +14.6 uS | -28.5 uS | +33.9 uS |
+| Own susceptance curvature | under 2 uS | 0.78 uS | 1.45 uS | -1.07 uS |
+| Tail margin over saturation at 70 C | at least 50 mV | 303.2 mV | 61.5 mV | {FAST_TAIL} |
+| Phase after a wrong-mode start at the searched code | 85 to 95 degrees | {WM_TYP} | {WM_SLOW} | {WM_FAST} |
 
-The points of the trim bench settle within 0.98 ppm between windows, and the
-amplitude still to settle leaves at most 1.51 ppm at any corner. The coupling
-step from code 31 to 32 has a sigma of 0.31 LSB over 20 samples, within the aim
-of 0.5 LSB (a stretch row of the project's own).
+The searched codes rose from 32, 10 and 43 on the first drawing to 44, 25 and
+52, a spread of 27 codes. The first compact drawing, with wide pair fingers,
+searched code 26 at the typical corner; the core's pair keeps its 0.15 um
+fingers (see "Wide pair fingers in the compact core"). The wiring on the core's
+split sources and tank nodes is above its aim for the same reason and is listed
+in signoff/pending.
 
-The searched codes fell from 50, 37 and 54 on the schematic core to 32, 10 and
-43, because the drawn lines move the stages' phases (see the notes "Drawn core
-with heavy source, drain and gate lines" and "Search refined near its code on
-the drawn core"). The lower m at those codes raises the quadrature error's
-sensitivity to tank mismatch, and that row stays open with its attempts (see
-"Quadrature error at the drawn core's codes"). The core's long source lines
-also made the frequency follow the amplitude more closely, and the amplitude
-loop's reference now takes part of its tap difference from a bias sink, so that
-the amplitude follows the supply less (see "Supply pushing on the drawn core").
-
-The whole oscillator draws 2.58 mA at code 32 at the typical corner. CI took
-2,649 s of wall time on eight cores in its run on revision c63c510; the
-revisions after it change only the pending list and the documents. The recorded
-runs of the amplitude loop's stability and of the crossed corners' block benches
-in doc/ were made on the schematic core; the crossed corners' whole-oscillator
-runs were repeated on the extracted core.
+{CLOSING}
 
 ## Layout of the core
 
