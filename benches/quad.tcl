@@ -2,7 +2,6 @@
 source [file join [file dirname [info script]] lib points.tcl]
 source [file join [file dirname [info script]] lib search.tcl]
 source [file join [file dirname [info script]] lib report.tcl]
-source [file join [file dirname [info script]] lib mismatch.tcl]
 
 set room 27
 set step 10e-12

@@ -47,3 +47,18 @@ temp=0 and at passive_bcs, recorded runs on revision c63c510). Both start from
 enable into the wanted mode (87.3 degrees) and settle within 0.1 %, at 397.1
 and 374.7 mV (tank I) in 793 and 1,093 ns. A start from the wrong mode still
 stays in it (-95.0 and -94.3 degrees), so both cases stay in signoff/pending.
+
+Second drawing
+--------------
+
+The two osc runs were repeated on the second drawing of the core
+(`signoff sim benches/crossed.toml osc` at the fast corner with temp=0 and at
+passive_bcs, recorded runs). Both start from enable into the wanted mode (89.8
+and 89.5 degrees) in 502 and 711 ns and settle at 401.1 and 378.8 mV (tank I),
+with 0.09 and 0.11 % of overshoot. A start from the wrong mode at code 32 still
+stays in it (-90.9 and -90.7 degrees), so both cases stay in signoff/pending.
+At the locked corners the trim bench starts the whole circuit from the wrong
+mode at each corner's own searched code, and those starts recover (see the
+README). The block benches at the crossings and the osc bench at the other
+three crossings were not rerun on the second drawing.
+

@@ -378,7 +378,7 @@ results name, and from `make layout` for the wiring.
      - `make layout`: no capacitance between the tanks above 0.05 fF except
        ip-in and qp-qn (13.29 and 13.35 fF, within 0.2 fF of each other). The
        project row on the osc bench's phase, 89 to 91 degrees from enable and
-       from the wrong mode: {OSC_PHASE}.
+       from the wrong mode: 89.77 to 89.82 degrees at typ, 89.93 to 90.64 at slow and 89.46 to 90.26 at fast (recorded runs).
    * - H2
      - Each split source of the core carried 121 to 131 fF of wiring and each
        tank node 169 to 174 fF, which added about 6 degrees of lead to the
@@ -391,8 +391,8 @@ results name, and from `make layout` for the wiring.
        null to code 26 (see "Wide pair fingers in the compact core"), so its
        pads carry more wiring than the budget.
      - `make layout`: 69.3 fF on each core split source (aim 40), 93.9 fF on
-       each tank node (aim 80), 15.0 fF on each source of bit 5; the unmet
-       aims are in signoff/pending. trim bench: codes {CODES}.
+       each tank node (aim 80), 15.0 fF on each source of bit 5 (aim 8.2); the unmet
+       aims are in signoff/pending. trim bench: codes 44, 25 and 52 (typ, slow, fast), a spread of 27 codes.
    * - H3
      - The osc rows ran at code 32 at every corner, but a part is trimmed to
        its corner's code. At the slow corner's code 10 the osc bench gave 83.6
@@ -402,7 +402,7 @@ results name, and from `make layout` for the wiring.
      - The null codes are raised into a window (J2), and the trim bench starts
        the whole circuit from the wrong mode at its searched code for 0.5 us
        from the block runs' state.
-     - trim bench, project row wrong_mode_trimmed (85 to 95 degrees): {WRONG}.
+     - trim bench, project row wrong_mode_trimmed (85 to 95 degrees): 89.91 degrees at slow (code 25) and 89.97 at fast (code 52), recorded runs; the typical corner is run by CI.
    * - H4
      - The inductor's halves carried no mutual coupling, so the common mode
        resonated at the carrier and the model's common-mode harmonic term had
@@ -413,7 +413,7 @@ results name, and from `make layout` for the wiring.
        The tank's block run measures both modes, and the model takes each.
      - trim bench at typ on the first compact drawing: code 26 with the
        coupled and with uncoupled halves, so the coupling moved the null by
-       less than a code. Frequency row: {FREQ}.
+       less than a code. Frequency row: 2.3927 GHz at code 32 at typ (osc bench, recorded run).
    * - H5
      - The quadrature budget had no measured decomposition. On the forecast
        of the compact core the core stages' own mismatch set most of the
@@ -438,7 +438,7 @@ results name, and from `make layout` for the wiring.
      - serious
      - The aim is 50 mV at the slow corner's own amplitude. Every tail finger
        is 0.4/0.75 um, 1.6 times the W/L of 0.3/1 um at the same area.
-     - trim bench at slow, point at 70 C: {TAIL}.
+     - trim bench at slow, point at 70 C: 61.5 mV of margin at the slow corner's point at 70 C (code 25), 303 and 481 mV at typ and fast.
    * - J2
      - The susceptance budget no longer held the codes in a window; the
        first drawing spread them over 33 codes.
@@ -446,7 +446,7 @@ results name, and from `make layout` for the wiring.
      - The budget is a window of searched codes: 24 or more at every corner,
        56 or less at fast, the spread within 32. The trim bench prints the code
        against it, and two project rows judge it.
-     - trim bench: {CODES}.
+     - trim bench: 44, 25 and 52 (typ, slow, fast), a spread of 27 codes.
    * - J5
      - The tail drains and pair sources of one side need 30 to 50 fF of strap
        unless each side's fingers are grouped.
@@ -470,5 +470,5 @@ results name, and from `make layout` for the wiring.
      - minor
      - k = 0.7 keeps the common-mode resonance near 5.7 GHz, the MIMs are
        32.5 um a side, and the decomposition is recorded (H5).
-     - Frequency row: {FREQ}.
+     - Frequency row: 2.3927 GHz at code 32 at typ (osc bench, recorded run).
 

@@ -1,6 +1,7 @@
 # Block runs of the tank, core and amplitude loop
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] mismatch.tcl]
 
 namespace eval blocks {
     variable root [pwd]
@@ -166,15 +167,7 @@ proc blocks::top_lines {{path ""}} {
     set text [read $handle]
     close $handle
 
-    # join continuation lines
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [mismatch::join_lines $text]
 
     set inside 0
     set result {}

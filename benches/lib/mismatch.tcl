@@ -4,6 +4,19 @@ namespace eval mismatch {
     variable cells {tnull_tank tnull_core tnull_aac tnull_bias}
 }
 
+# Lines of a netlist with its continuation lines joined
+proc mismatch::join_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Group of one kit device from its cell, model and nets
 # Nets inside the core are flat (xcorei_sp, xcellb_x5_sn), as the extracted
 # core names them and as netlist_for names the schematic's.
@@ -91,15 +104,7 @@ proc mismatch::netlist_for {text group} {
         error "unknown mismatch group \"$group\": the groups are [join $groups {, }]"
     }
 
-    # join continuation lines
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [join_lines $text]
 
     # read the subcircuits, the first definition of each as ngspice does
     variable source $lines

@@ -84,5 +84,5 @@ The core was drawn again (see "Layout of the core" in the README): the halves
 are images of each other under the rotation, with p and n swapped inside each
 half, the feeds cross in a shielded channel, and the degeneration resistor is
 12 by 2.03 um, ten times the area at the same resistance. The searched codes
-rose to {CODES}, and the quad bench gave {QUAD}.
+rose to 44, 25 and 52 (typ, slow, fast), a spread of 27 codes, and the quad bench gave {QUAD}.
 

@@ -47,18 +47,18 @@ reason, in signoff/pending.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Drift from 0 to 70 C after trim | within ±200 ppm | {DRIFT_WORST} | {DRIFT_CORNER} | extracted core | trim bench |
+| Drift from 0 to 70 C after trim | within ±200 ppm | -136.6 ppm at 70 C (typ -71.8 and -49.5, slow -17.1 and -71.3, fast -124.2 at 0 C) | fast | extracted core | trim bench |
 | Supply pushing, 1.14 to 1.26 V | under 400 ppm | {PUSH} | typ | extracted core | push bench |
-| Start-up to 90 % of the amplitude | under 2 us | {STARTUP} | | extracted core | osc bench |
-| Quadrature error, sigma over mismatch | under 1.5 degrees | {QUAD_SHORT} | typ | extracted core | quad bench |
-| Differential amplitude, tank I | 340 to 460 mV | {AMP_I} | | extracted core | osc bench |
-| Differential amplitude, tank Q | 340 to 460 mV | {AMP_Q} | | extracted core | osc bench |
-| Supply current at code 32 | under 6 mA | {IDD} | typ | extracted core | osc bench |
-| Frequency at code 32 | 2.352 to 2.448 GHz | {FREQ_GHZ} | typ | extracted core | osc bench |
-| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | {PHASE} | | extracted core | osc bench |
-| Envelope overshoot after enable | under 20 % | {OVERSHOOT} | | extracted core | osc bench |
-| Model against transistors | under 80 ppm | {MODEL} | | model and extracted core | trim bench |
-| Drift on the model (stretch) | within ±120 ppm | {MODEL_DRIFT} | | model | trim bench |
+| Start-up to 90 % of the amplitude | under 2 us | 858 ns at fast (typ 670, slow 709) | | extracted core | osc bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.34 degree over 4 of the 20 samples (recorded run stopped early, codes 42 to 46) | typ | extracted core | quad bench |
+| Differential amplitude, tank I | 340 to 460 mV | 375.9 mV at slow, 390.1 mV at fast (typ 384.3) | | extracted core | osc bench |
+| Differential amplitude, tank Q | 340 to 460 mV | 374.2 mV at slow, 388.3 mV at fast (typ 382.6) | | extracted core | osc bench |
+| Supply current at code 32 | under 6 mA | 2.39 mA | typ | extracted core | osc bench |
+| Frequency at code 32 | 2.352 to 2.448 GHz | 2.3927 GHz | typ | extracted core | osc bench |
+| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 89.46 degrees at fast, 90.64 at slow (typ 89.77 and 89.82) | | extracted core | osc bench |
+| Envelope overshoot after enable | under 20 % | 10.3 % at slow (typ 0.05, fast 0.09) | | extracted core | osc bench |
+| Model against transistors | under 80 ppm | 14.3 ppm at fast (typ 11.8, slow 6.1) | | model and extracted core | trim bench |
+| Drift on the model (stretch) | within ±120 ppm | -144.0 ppm at fast (not met; typ -60.1, slow -77.4) | | model | trim bench |
 | Logic bench, flow slack and violations | | not built | | | |
 
 The drawn core's own configuration, `signoff run signoff/tnull_core.toml`,
@@ -66,7 +66,15 @@ judges DRC, LVS and extraction and the rows of the ratio bench:
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-{RATIO_TABLE}
+| Coupling ratio m at code 63 (locked) | 0.38 to 0.42 | 0.399 | 0.399 | 0.400 |
+| I against Q coupling gain, code 63 and code 44 | within ±0.5 % | -0.05 and -0.05 % | -0.05 and -0.05 % | -0.04 and -0.05 % |
+| I against Q coupling phase, code 63 and code 44 | within ±0.5 degree | -0.15 and -0.15 degree | -0.16 and -0.16 degree | -0.14 and -0.14 degree |
+| Coupling lag at code 63 | 3 to 10 degrees | 7.1 degrees | 8.0 degrees | 5.6 degrees |
+
+Both planted faults of the core are caught in recorded runs of the ratio bench
+at the typical corner on patched copies: bit 4 drawn and netlisted with 32
+units gives m = 0.500, and the feed channel's grounded lines drawn in the I half
+only part the couplings by -1.81 degrees at code 44.
 
 The trim bench's block runs at the searched code give the core's budgets. The
 core's own susceptance is its susceptance less the coupling current's share,
@@ -77,8 +85,8 @@ which follows the core's conductance and is what trims the tank.
 | Searched code | 24 or more, at fast 56 or less | 44 | 25 | 52 |
 | Own susceptance change, 0 to 70 C | within ±40 uS | +14.6 uS | -28.5 uS | +33.9 uS |
 | Own susceptance curvature | under 2 uS | 0.78 uS | 1.45 uS | -1.07 uS |
-| Tail margin over saturation at 70 C | at least 50 mV | 303.2 mV | 61.5 mV | {FAST_TAIL} |
-| Phase after a wrong-mode start at the searched code | 85 to 95 degrees | {WM_TYP} | {WM_SLOW} | {WM_FAST} |
+| Tail margin over saturation at 70 C | at least 50 mV | 303.2 mV | 61.5 mV | 481.2 mV |
+| Phase after a wrong-mode start at the searched code | 85 to 95 degrees | not run outside CI | 89.91 degrees (code 25) | 89.97 degrees (code 52) |
 
 The searched codes rose from 32, 10 and 43 on the first drawing to 44, 25 and
 52, a spread of 27 codes. The first compact drawing, with wide pair fingers,
@@ -87,7 +95,19 @@ fingers (see "Wide pair fingers in the compact core"). The wiring on the core's
 split sources and tank nodes is above its aim for the same reason and is listed
 in signoff/pending.
 
-{CLOSING}
+The quad bench's recorded run was stopped after four of its samples (3 to 6:
+-0.17, -0.39, +0.24 and +0.33 degrees at codes 42 to 46); CI runs all 20. The
+first drawing gave a sigma of 2.27 degrees with a mean of -2.85 degrees, most
+of the mean from one unpaired capacitance between the tanks and most of the
+spread from the core's degeneration resistor, which is now ten times its area
+(see "Quadrature error at the drawn core's codes").
+
+The whole oscillator draws 2.39 mA at code 32 at the typical corner. The
+recorded runs were made one bench at a time beside others on eight cores, so
+their times are not CI's. The recorded runs of the amplitude loop's stability
+and of the crossed corners' block benches in doc/ were made on the schematic
+core; the crossed corners' whole-oscillator runs were repeated on the second
+drawing.
 
 ## Layout of the core
 
