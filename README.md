@@ -48,7 +48,7 @@ reason, in signoff/pending.
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
 | Drift from 0 to 70 C after trim | within ±200 ppm | -136.6 ppm at 70 C (typ -71.8 and -49.5, slow -17.1 and -71.3, fast -124.2 at 0 C) | fast | extracted core | trim bench |
-| Supply pushing, 1.14 to 1.26 V | under 400 ppm | {PUSH} | typ | extracted core | push bench |
+| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 331.4 ppm (code 44) | typ | extracted core | push bench |
 | Start-up to 90 % of the amplitude | under 2 us | 858 ns at fast (typ 670, slow 709) | | extracted core | osc bench |
 | Quadrature error, sigma over mismatch | under 1.5 degrees | 0.34 degree over 4 of the 20 samples (recorded run stopped early, codes 42 to 46) | typ | extracted core | quad bench |
 | Differential amplitude, tank I | 340 to 460 mV | 375.9 mV at slow, 390.1 mV at fast (typ 384.3) | | extracted core | osc bench |
