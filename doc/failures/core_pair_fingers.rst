@@ -36,12 +36,14 @@ Fix
 
 The core pair keeps one 0.15/0.13 um finger a unit, folded into four rows of
 39 and 40 fingers beside its tails. Its many narrow source and drain pads carry
-more wiring: 69.3 fF on each split source and 93.9 fF on each tank node after
-the drain strap was moved 0.47 um away from the source strap and the source
-pads were grown upwards (85.7 and 115.4 fF before). On that drawing the trim
-bench searched code 37 at the typical corner with the first gate resistors and
-the tails of 0.4/0.75 um, and also code 37 with tails of 0.3/1 um, so the tails
-do not move the null.
+more wiring: 85.7 fF on each split source and 115.4 fF on each tank node at
+first, and 69.3 and 93.9 fF after the drain strap was moved 0.47 um away from
+the source strap and the source pads were grown upwards. On the first of those
+drawings the trim bench searched code 37 at the typical corner with the first
+gate resistors (1.55 um) and the tails of 0.4/0.75 um, and also code 37 with
+tails of 0.3/1 um, so the tails do not move the null. With gate resistors of
+2.1 um (7.1 degrees of lag at code 63) the searched codes are 44, 25 and 52 at
+the typical, slow and fast corners.
 
 The same DC runs showed why the tail fingers of every stage stay one unit: the
 current of 157 unit fingers against one wide device moved by 11 % over the

@@ -37,9 +37,9 @@ less from 0 to 70 C.
 The table gives each row of the specification with its worst value over the
 typical, slow and fast corners. The figures come from recorded runs of
 `signoff sim signoff/tnull_osc.toml BENCH --corner CORNER` on the second
-drawing of the core (revisions 11bfc2b to fe1abb1, which change the benches'
-code but neither the circuits nor the layout), one bench at one corner at a
-time; CI runs the same benches whole. Every bench simulates the extracted core
+drawing of the core (revisions 11bfc2b to fff073e, which change the benches'
+code but neither the circuits nor the drawn layout), one bench at one corner at
+a time; CI runs the same benches whole. Every bench simulates the extracted core
 (the drawn tnull_core with its wiring capacitance) with the schematic tanks,
 amplitude loop and bias; signoff's table calls that view "schematic", because
 those three cells are not drawn. A row that is not met is listed, with its
