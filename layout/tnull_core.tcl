@@ -149,6 +149,9 @@ proc to_spine {net v u} {
   if {![info exists spine_low($net)] || $u < $spine_low($net)} { set spine_low($net) $u }
 }
 
+# substrate strips of the tail rows: half, side, lower edge and outer end
+set strips {}
+
 # tail block of nf unit fingers at (v, u): even columns vss, odd columns drains.
 # The drains join an M3 strap at u + 1.1, past the gates' ends so that it
 # adds little capacitance to vtail, the sources rise on M1 to a
@@ -168,6 +171,8 @@ proc tail_block {v u nf gate} {
     }
   }
   set w [tail_width $nf]
+  global sign side strips
+  lappend strips [list $sign $side [expr {$u + 1.3}] [expr {$v + $w + 0.3}]]
   lrect ptap [expr {$v - 0.3}] [expr {$u + 1.3}] [expr {$v + $w + 0.3}] [expr {$u + 1.6}]
   lrect m1 [expr {$v - 0.3}] [expr {$u + 1.3}] [expr {$v + $w + 0.3}] [expr {$u + 1.6}]
   lrect ptapc [expr {$v}] [expr {$u + 1.37}] [expr {$v + $w}] [expr {$u + 1.53}]
@@ -585,6 +590,14 @@ foreach {x0 y0 x1 y1} [list $ring_x0 -$ring_y $ring_x1 [expr {-$ring_y + 0.6}] \
   rect ptap $x0 $y0 $x1 $y1
   rect m1 $x0 $y0 $x1 $y1
   rect ptapc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+}
+
+# tail rows' substrate strips out to the ring on Metal1, because a source that
+# reaches vss only through the substrate counts as open
+foreach strip $strips {
+  lassign $strip half s u v
+  set x_ring [expr {$s < 0 ? $ring_x0 + 0.3 : $ring_x1 - 0.3}]
+  rect m1 [expr {$s*$v}] [expr {$half*$u}] $x_ring [expr {$half*($u + 0.3)}]
 }
 
 # switch columns down to the ring and to the switches' substrate strip

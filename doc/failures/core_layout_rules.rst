@@ -33,3 +33,13 @@ Fix
   Magic writes the GDS.
 
 The core now has no DRC violation and matches its schematic.
+
+Second drawing
+--------------
+
+The second drawing matched its schematic in `signoff extract` but failed the
+LVS of `signoff run signoff/tnull_core.toml` (CI run on a clean clone): the
+tail rows' sources reached vss only through their substrate strips, which the
+check counts as open. Each tail row's strip now runs out to the guard ring on
+Metal1, and the core passes DRC and LVS (`signoff run signoff/tnull_core.toml
+--only drc,lvs`).
