@@ -424,7 +424,7 @@ results name, and from `make layout` for the wiring.
        the area, the same 245 ohm and temperature coefficient). The quad bench
        takes a mismatch group (`make decomposition`), with mismatch switched
        off on every other device.
-     - quad bench at typ: a sigma of 0.34 degree over 4 of the 20 samples of a recorded run that was stopped early (samples 3 to 6: -0.17, -0.39, +0.24 and +0.33 degrees at codes 42 to 46); CI runs all 20. Decomposition: the quad bench with mismatch on one group, 2 samples a group (seeds 1 and 2, recorded runs): the core's degeneration resistors +0.11 and +0.38 degree, the core's tails -0.14 and -0.34, the tank MIMs +0.00 and +0.21. The arrays, the core's pairs and the rest were not run. A device with its mismatch switched off draws no number, so a group's samples do not take the numbers of the whole run's samples and are compared with it only as a spread.
+     - quad bench at typ: a sigma of 0.51 degree over 20 samples with a mean of -0.13 degree (CI run on revision f99b05d). Decomposition: the quad bench with mismatch on one group, 2 samples a group (seeds 1 and 2, recorded runs): the core's degeneration resistors +0.11 and +0.38 degree, the core's tails -0.14 and -0.34, the tank MIMs +0.00 and +0.21. The arrays, the core's pairs and the rest were not run. A device with its mismatch switched off draws no number, so a group's samples do not take the numbers of the whole run's samples and are compared with it only as a spread.
    * - H6
      - The plan fixed a floor plan instead of the wiring that the design can
        afford.

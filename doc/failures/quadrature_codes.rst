@@ -84,5 +84,6 @@ The core was drawn again (see "Layout of the core" in the README): the halves
 are images of each other under the rotation, with p and n swapped inside each
 half, the feeds cross in a shielded channel, and the degeneration resistor is
 12 by 2.03 um, ten times the area at the same resistance. The searched codes
-rose to 44, 25 and 52 (typ, slow, fast), a spread of 27 codes, and the quad bench gave a sigma of 0.34 degree over 4 of the 20 samples of a recorded run that was stopped early (samples 3 to 6: -0.17, -0.39, +0.24 and +0.33 degrees at codes 42 to 46); CI runs all 20.
+rose to 44, 25 and 52 (typ, slow, fast), a spread of 27 codes, and the quad bench gave a sigma of 0.51 degree over 20 samples with a mean of
+-0.13 degree (CI run on revision f99b05d), so the row is met.
 

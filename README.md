@@ -50,7 +50,7 @@ reason, in signoff/pending.
 | Drift from 0 to 70 C after trim | within ±200 ppm | -136.6 ppm at 70 C (typ -71.8 and -49.5, slow -17.1 and -71.3, fast -124.2 at 0 C) | fast | extracted core | trim bench |
 | Supply pushing, 1.14 to 1.26 V | under 400 ppm | 331.4 ppm (code 44) | typ | extracted core | push bench |
 | Start-up to 90 % of the amplitude | under 2 us | 858 ns at fast (typ 670, slow 709) | | extracted core | osc bench |
-| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.34 degree over 4 of the 20 samples (recorded run stopped early, codes 42 to 46) | typ | extracted core | quad bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.51 degree over 20 samples, mean -0.13 degree (CI run on f99b05d) | typ | extracted core | quad bench |
 | Differential amplitude, tank I | 340 to 460 mV | 375.9 mV at slow, 390.1 mV at fast (typ 384.3) | | extracted core | osc bench |
 | Differential amplitude, tank Q | 340 to 460 mV | 374.2 mV at slow, 388.3 mV at fast (typ 382.6) | | extracted core | osc bench |
 | Supply current at code 32 | under 6 mA | 2.39 mA | typ | extracted core | osc bench |
@@ -95,9 +95,8 @@ fingers (see "Wide pair fingers in the compact core"). The wiring on the core's
 split sources and tank nodes is above its aim for the same reason and is listed
 in signoff/pending.
 
-The quad bench's recorded run was stopped after four of its samples (3 to 6:
--0.17, -0.39, +0.24 and +0.33 degrees at codes 42 to 46); CI runs all 20. The
-first drawing gave a sigma of 2.27 degrees with a mean of -2.85 degrees, most
+The quad bench's 20 samples in the CI run on revision f99b05d gave a sigma of
+0.51 degree with a mean of -0.13 degree. The first drawing gave a sigma of 2.27 degrees with a mean of -2.85 degrees, most
 of the mean from one unpaired capacitance between the tanks and most of the
 spread from the core's degeneration resistor, which is now ten times its area
 (see "Quadrature error at the drawn core's codes").
