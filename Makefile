@@ -64,29 +64,37 @@ halving: layout
 # Quadrature error with mismatch on one group of devices at a time, and on all
 # of them, over the same seeds at the typical corner
 # A group's run that misses the quadrature row still has its figures, so the
-# summary, not the exit status, judges each run.
+# summary, not the exit status, judges each run. The runs are independent:
+# make -j 7 decomposition runs them side by side, one sample at a time each.
 SAMPLES ?= 10
 GROUPS := mims core_rhigh core_tails core_pairs arrays rest
-decomposition: layout
-	@mkdir -p build/decomposition
-	@for group in whole $(GROUPS); do \
-	  option=; [ $$group = whole ] || option="--at mismatch_group=\"$$group\""; \
-	  echo "quad bench, mismatch group $$group, $(SAMPLES) samples"; \
-	  $(SIGNOFF) sim $(CONFIG) quad --corner typ --samples $(SAMPLES) -j 1 $$option \
-	    --out build/decomposition/$$group > build/decomposition/$$group.log 2>&1 || true; \
-	  tail -3 build/decomposition/$$group.log; \
-	done
+decomposition: $(foreach group,whole $(GROUPS),decomposition-$(group))
 	tclsh benches/decomposition.tcl build/decomposition $(SAMPLES) $(GROUPS)
 
-# Block benches at the crossed corners, and the whole oscillator at fast and 0 C
+decomposition-%: layout
+	@mkdir -p build/decomposition
+	@option=; [ $* = whole ] || option="--at mismatch_group=\"$*\""; \
+	echo "quad bench, mismatch group $*, $(SAMPLES) samples"; \
+	$(SIGNOFF) sim $(CONFIG) quad --corner typ --samples $(SAMPLES) -j 1 $$option \
+	  --out build/decomposition/$* > build/decomposition/$*.log 2>&1 || true; \
+	tail -3 build/decomposition/$*.log
+
+# Block benches, the whole oscillator and the trim at the crossed corners
+# The trim bench searches the crossing's part at room temperature and starts
+# it from the wrong mode at its searched code and the crossing's temperature.
+# Each crossing is one run folder, its benches one at a time; make -j 5
+# crossed runs the crossings side by side.
 CROSSED := benches/crossed.toml
-crossed: layout
-	$(SIGNOFF) sim $(CROSSED) stage aac loop --corner slow --at vdd=1.14 --at temp=70 --out build/crossed/slow_hot
-	$(SIGNOFF) sim $(CROSSED) stage aac loop --corner fast --at temp=0 --out build/crossed/fast_cold
-	$(SIGNOFF) sim $(CROSSED) stage aac loop --corner fast --at vdd=1.14 --out build/crossed/fast_low
-	$(SIGNOFF) sim $(CROSSED) stage aac loop --corner passive_wcs --out build/crossed/passive_wcs
-	$(SIGNOFF) sim $(CROSSED) stage aac loop --corner passive_bcs --out build/crossed/passive_bcs
-	$(SIGNOFF) sim $(CROSSED) osc --corner fast --at temp=0 --out build/crossed/osc_fast_cold
+CROSSINGS := slow_hot fast_cold fast_low passive_wcs passive_bcs
+crossing_slow_hot := --corner slow --at vdd=1.14 --at temp=70
+crossing_fast_cold := --corner fast --at temp=0
+crossing_fast_low := --corner fast --at vdd=1.14
+crossing_passive_wcs := --corner passive_wcs
+crossing_passive_bcs := --corner passive_bcs
+crossed: $(foreach crossing,$(CROSSINGS),crossed-$(crossing))
+
+crossed-%: layout
+	$(SIGNOFF) sim $(CROSSED) trim osc loop aac stage $(crossing_$*) -j 1 --out build/crossed/$*
 
 clean:
 	rm -rf build

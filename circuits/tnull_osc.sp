@@ -1,14 +1,17 @@
 * TNULL oscillator top
 .subckt tnull_osc vdd vss en ibias b0 b1 b2 b3 b4 b5 ip in qp qn
 
+* amplitude loop and bias first: a mismatch sample draws its numbers in this
+* order, and a block run of the loop then needs no other cell placed before it
+xaac ip in qp qn vtail nbias en vdd vss tnull_aac
+xbias ibias en nbias vdd vss tnull_bias
+
 * tanks
 xtanki ip in vdd vss tnull_tank
 xtankq qp qn vdd vss tnull_tank
 
-* core, amplitude loop and bias
+* core
 xcore ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss tnull_core
-xaac ip in qp qn vtail nbias en vdd vss tnull_aac
-xbias ibias en nbias vdd vss tnull_bias
 
 * estimated wire loads
 * tank nodes: 120 um of Metal5 from the inductor taps to the core and detector, 0.17 fF/um

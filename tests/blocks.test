@@ -116,12 +116,20 @@ test instances-1 {live cells only, in the top's order} -body {
     blocks::instances {xaac top xtanki {p n centre ground}} [file join $cases top_osc.sp]
 } -result {{xtanki p n centre ground tnull_tank} {xaac ip in qp qn vtail nbias en vdd vss tnull_aac}}
 
-test instances-2 {with the same draws every other cell is placed at ground} -body {
+test instances-2 {with the same draws every cell before a live one is placed at ground} -body {
     set blocks::same_draws 1
     set result [blocks::instances {xcore top} [file join $cases top_osc.sp]]
     set blocks::same_draws 0
     set result
-} -result {{xtanki 0 0 0 0 tnull_tank} {xtankq 0 0 0 0 tnull_tank} {xcore ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss tnull_core} {xaac 0 0 0 0 0 0 0 0 0 tnull_aac} {xbias 0 0 0 0 0 tnull_bias}}
+} -result {{xtanki 0 0 0 0 tnull_tank} {xtankq 0 0 0 0 tnull_tank} {xcore ip in qp qn vtail en b0 b1 b2 b3 b4 b5 vss tnull_core}}
+
+test instances-3 {with the same draws the cells after the last live one are left out} -body {
+    set blocks::same_draws 1
+    set result [blocks::instances {xtanki top xcore {a b}} [file join $cases top_osc.sp]]
+    lappend result {*}[blocks::instances {xaac top} [file join $cases top_osc.sp]]
+    set blocks::same_draws 0
+    set result
+} -result {{xtanki ip in vdd vss tnull_tank} {xtankq 0 0 0 0 tnull_tank} {xcore a b tnull_core} {xtanki 0 0 0 0 tnull_tank} {xtankq 0 0 0 0 tnull_tank} {xcore 0 0 0 0 0 0 0 0 0 0 0 0 0 tnull_core} {xaac ip in qp qn vtail nbias en vdd vss tnull_aac}}
 
 test core-1 {admittance into the core with its signs} -body {
     set record [file join $scratch core.txt]

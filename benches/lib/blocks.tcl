@@ -214,14 +214,26 @@ proc blocks::top_loads {{path ""}} {
 
 # Cell instances of the block runs, in the order of the top level
 # The live instances are given with their nodes, or with "top" for the top's
-# own. With same_draws set, every other cell of the top is placed too, with
-# each port at ground, so that a mismatch sample draws the same numbers in a
-# block run as in the whole circuit.
+# own. With same_draws set, every other cell of the top that comes before a
+# live one is placed too, with each port at ground, so that a mismatch sample
+# draws the same numbers in a block run as in the whole circuit. A cell after
+# the last live one draws after it, so it is left out: the extracted core at
+# ground tripled the cost of every run of the amplitude loop.
 proc blocks::instances {live {path ""}} {
     variable cells
     variable same_draws
+    set lines [top_lines $path]
+    set last -1
+    set index 0
+    foreach line $lines {
+        if {[dict exists $live [lindex [regexp -all -inline {\S+} $line] 0]]} {
+            set last $index
+        }
+        incr index
+    }
+    set lines [lrange $lines 0 $last]
     set result {}
-    foreach line [top_lines $path] {
+    foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set cell [line_model $line]
         if {$cell ni $cells} continue

@@ -50,7 +50,7 @@ reason, in signoff/pending.
 | Drift from 0 to 70 C after trim | within ±200 ppm | -136.6 ppm at 70 C (typ -71.8 and -49.5, slow -17.1 and -71.3, fast -124.2 at 0 C) | fast | extracted core | trim bench |
 | Supply pushing, 1.14 to 1.26 V | under 400 ppm | 331.4 ppm (code 44) | typ | extracted core | push bench |
 | Start-up to 90 % of the amplitude | under 2 us | 858 ns at fast (typ 670, slow 709) | | extracted core | osc bench |
-| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.51 degree over 20 samples, mean -0.13 degree (CI run on f99b05d) | typ | extracted core | quad bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.84 degree over samples 1 to 10, mean -0.22 degree (recorded run of `make decomposition`, whole run); 0.51 degree over 20 samples with the earlier order of the top level (CI run on f99b05d) | typ | extracted core | quad bench |
 | Differential amplitude, tank I | 340 to 460 mV | 375.9 mV at slow, 390.1 mV at fast (typ 384.3) | | extracted core | osc bench |
 | Differential amplitude, tank Q | 340 to 460 mV | 374.2 mV at slow, 388.3 mV at fast (typ 382.6) | | extracted core | osc bench |
 | Supply current at code 32 | under 6 mA | 2.39 mA | typ | extracted core | osc bench |
@@ -96,7 +96,32 @@ split sources and tank nodes is above its aim for the same reason and is listed
 in signoff/pending.
 
 The quad bench's 20 samples in the CI run on revision f99b05d gave a sigma of
-0.51 degree with a mean of -0.13 degree. The first drawing gave a sigma of 2.27 degrees with a mean of -2.85 degrees, most
+0.51 degree with a mean of -0.13 degree. The top level now places the amplitude
+loop and bias before the tanks and the core (see "Quadrature samples that
+simulated the core at ground"), so each seed gives each device another number,
+and a recorded run of `make decomposition` (samples 1 to 10, 200 ns
+transients) gave:
+
+| Mismatch on | Mean | Sigma | Share of the whole run's variance |
+|---|---|---|---|
+| Tank MIMs | -0.10 degree | 0.21 degree | 6 % |
+| Core degeneration rhigh | +0.13 degree | 0.27 degree | 11 % |
+| Core tails | +0.07 degree | 0.29 degree | 12 % |
+| Core pairs | -0.01 degree | 0.09 degree | 1 % |
+| Coupling arrays | -0.06 degree | 0.34 degree | 17 % |
+| Amplitude loop, bias and the rest | -0.03 degree | 0.01 degree | 0 % |
+| All devices | -0.22 degree | 0.84 degree | 100 % |
+
+The groups' root-sum-square is 0.57 degree against the whole run's 0.84. A
+device with its mismatch switched off draws no number, so a group's samples
+are other parts than the whole run's, and with ten samples the true sigma lies
+between 0.69 and 1.83 times the sample's at 95 % confidence; two of the whole run's ten
+samples (seeds 1 and 2, +1.55 and -1.63 degrees, with 0.1 and 3.7 % between
+the tanks' amplitudes) lie beyond anything a group gave, and were not taken
+apart further. A rerun of seed 2's transient at half the step gave the same
+phase within 0.004 degree, and its rising, falling and fundamental phases agree,
+so the error is not the integration's or a distorted zero crossing. The
+first drawing gave a sigma of 2.27 degrees with a mean of -2.85 degrees, most
 of the mean from one unpaired capacitance between the tanks and most of the
 spread from the core's degeneration resistor, which is now ten times its area
 (see "Quadrature error at the drawn core's codes").
@@ -179,7 +204,7 @@ already be installed.
 | `make test` | Runs what CI runs: the project's own tests, the layout, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
 | `make plots` | Writes doc/tnull_core_layout.png from the drawn core. |
 | `make stage`, `make aac`, `make loop` | Run the block benches of one core stage, of the amplitude loop's balance and of the loop's stability at every corner. |
-| `make crossed` | Runs the block benches at the crossed corners, and the whole oscillator at the fast process and 0 C (see "Crossed corners" in doc/). |
+| `make -j 5 crossed` | Runs the trim, osc, loop, aac and stage benches at each crossed corner: the searched code and the wrong-mode start at it, both starts of the whole oscillator at code 32, and the blocks (see "Crossed corners" in doc/). |
 | `make halving` | Runs the trim bench at the typical corner with the transistor points' step halved to 2.5 ps. |
 | `make decomposition` | Runs the quad bench at the typical corner with mismatch on all devices and then on one group at a time (`SAMPLES=10` by default, the same seeds for each), and prints each group's mean and sigma of error_deg with their root-sum-square against the whole run's sigma. |
 
@@ -220,9 +245,9 @@ quarter period. It runs for 0.5 us at twice the points' step (10 ps), without
 a settling check, in the same batch as the points, and its phase is read over
 the last 40 ns window. A run that ends in the wrong mode reads near -90 degrees.
 
-The quad bench's block runs place every cell of the top level in its order,
-with the cells that a run does not drive tied to ground, so that they draw the
-same mismatch numbers as the sample's transient. The bench prints the threshold
+The quad bench's block runs place the cells of the top level in its order up
+to the last one that a run drives, with those it does not drive tied to
+ground, so that they draw the same mismatch numbers as the sample's transient. The bench prints the threshold
 shift of one core tail device from a block run and from the transient, and
 fails unless they agree.
 
