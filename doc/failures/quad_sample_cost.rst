@@ -35,6 +35,8 @@ Fix
 
 A run of two samples (`signoff sim signoff/tnull_osc.toml quad --corner typ
 --samples 2 -j 2`, with the 400 ns transient) took 6.8 CPU-minutes a sample
-after the change. The order of the top level changes which device draws which
+after the change, and the 70 samples of a recorded run of `make decomposition`
+(200 ns transients, seven runs side by side on eight cores) took 4.6 to 5.9
+CPU-minutes each, a median of 5.3. The order of the top level changes which device draws which
 number at a seed, so the samples' errors differ from the earlier runs' at the
 same seeds.
