@@ -21,3 +21,10 @@ The degeneration was raised to 400 ohm for the core (126 kohm divided by the
 units of each stage). The stage now balances the tank at 1.36 mA with a
 compression of 0.13 at the typical corner, 0.22 at the slow corner and 0.07 at
 the fast corner (stage bench, schematic).
+
+On the second drawing the core's degeneration is 245 ohm for each stage, set
+with the coupling's lag and the null codes (see "Core stage compression against
+the drift's curvature and the wanted mode"), and the stage bench gives a
+compression of 0.408, 0.378 and 0.432 at the typical, slow and fast corners
+(recorded runs on the extracted core), above the aim of 0.3; the row stays in
+signoff/pending.

@@ -129,9 +129,9 @@ spread from the core's degeneration resistor, which is now ten times its area
 The whole oscillator draws 2.39 mA at code 32 at the typical corner. The
 recorded runs were made one bench at a time beside others on eight cores, so
 their times are not CI's. The recorded runs of the amplitude loop's stability
-and of the crossed corners' block benches in doc/ were made on the schematic
-core; the crossed corners' whole-oscillator runs were repeated on the second
-drawing.
+in doc/ were made on the schematic core; the crossed corners' block benches
+and whole-oscillator runs were repeated on the second drawing, with the trim
+bench at two of the crossings (see "Crossed corners" in doc/).
 
 ## Layout of the core
 
