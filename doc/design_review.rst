@@ -424,7 +424,7 @@ results name, and from `make layout` for the wiring.
        the area, the same 245 ohm and temperature coefficient). The quad bench
        takes a mismatch group (`make decomposition`), with mismatch switched
        off on every other device.
-     - quad bench at typ: a sigma of 0.51 degree over 20 samples with a mean of -0.13 degree (CI run on revision f99b05d). Decomposition after the top level's order changed (`make decomposition`, samples 1 to 10, recorded run): tank MIMs 0.21 degree, core degeneration rhigh 0.27, core tails 0.29, core pairs 0.09, coupling arrays 0.34, the rest 0.01, all devices 0.84 with a mean of -0.22; the groups' root-sum-square is 0.57. A device with its mismatch switched off draws no number, so a group's samples are other parts than the whole run's and are compared with it only as a spread; two of the whole run's samples (+1.55 and -1.63 degrees) were not taken apart further.
+     - quad bench at typ: a sigma of 0.71 degree over 20 samples with a mean of -0.12 degree (CI run on revision a0cba27; 0.51 and -0.13 with the earlier order of the top level, CI run on f99b05d). Decomposition after the top level's order changed (`make decomposition`, samples 1 to 10, recorded run): tank MIMs 0.21 degree, core degeneration rhigh 0.27, core tails 0.29, core pairs 0.09, coupling arrays 0.34, the rest 0.01, all devices 0.84 with a mean of -0.22; the groups' root-sum-square is 0.57. A device with its mismatch switched off draws no number, so a group's samples are other parts than the whole run's and are compared with it only as a spread; two of the whole run's samples (+1.55 and -1.63 degrees) were not taken apart further.
    * - H6
      - The plan fixed a floor plan instead of the wiring that the design can
        afford.

@@ -40,3 +40,7 @@ after the change, and the 70 samples of a recorded run of `make decomposition`
 CPU-minutes each, a median of 5.3. The order of the top level changes which device draws which
 number at a seed, so the samples' errors differ from the earlier runs' at the
 same seeds.
+
+The CI run on revision a0cba27 took 3,225 s of wall time. Its quad samples took
+3.3 to 6.8 minutes each beside the other benches, and its longest bench was the
+fast corner's trim bench, 49.1 minutes from the run's start.

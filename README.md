@@ -50,7 +50,7 @@ reason, in signoff/pending.
 | Drift from 0 to 70 C after trim | within ±200 ppm | -136.6 ppm at 70 C (typ -71.8 and -49.5, slow -17.1 and -71.3, fast -124.2 at 0 C) | fast | extracted core | trim bench |
 | Supply pushing, 1.14 to 1.26 V | under 400 ppm | 331.4 ppm (code 44) | typ | extracted core | push bench |
 | Start-up to 90 % of the amplitude | under 2 us | 858 ns at fast (typ 670, slow 709) | | extracted core | osc bench |
-| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.84 degree over samples 1 to 10, mean -0.22 degree (recorded run of `make decomposition`, whole run); 0.51 degree over 20 samples with the earlier order of the top level (CI run on f99b05d) | typ | extracted core | quad bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.71 degree over 20 samples, mean -0.12 degree, codes 42 to 46 (CI run on a0cba27) | typ | extracted core | quad bench |
 | Differential amplitude, tank I | 340 to 460 mV | 375.9 mV at slow, 390.1 mV at fast (typ 384.3) | | extracted core | osc bench |
 | Differential amplitude, tank Q | 340 to 460 mV | 374.2 mV at slow, 388.3 mV at fast (typ 382.6) | | extracted core | osc bench |
 | Supply current at code 32 | under 6 mA | 2.39 mA | typ | extracted core | osc bench |
@@ -98,9 +98,11 @@ in signoff/pending.
 The quad bench's 20 samples in the CI run on revision f99b05d gave a sigma of
 0.51 degree with a mean of -0.13 degree. The top level now places the amplitude
 loop and bias before the tanks and the core (see "Quadrature samples that
-simulated the core at ground"), so each seed gives each device another number,
-and a recorded run of `make decomposition` (samples 1 to 10, 200 ns
-transients) gave:
+simulated the core at ground"), so each seed gives each device another number:
+the CI run on revision a0cba27 gave a sigma of 0.71 degree over the 20
+samples, with a mean of -0.12 degree, errors from -1.63 to +1.55 degrees and
+searched codes from 42 to 46. A recorded run of `make decomposition` (samples
+1 to 10, 200 ns transients) gave:
 
 | Mismatch on | Mean | Sigma | Share of the whole run's variance |
 |---|---|---|---|
