@@ -218,22 +218,13 @@ proc blocks::top_loads {{path ""}} {
 # live one is placed too, with each port at ground, so that a mismatch sample
 # draws the same numbers in a block run as in the whole circuit. A cell after
 # the last live one draws after it, so it is left out: the extracted core at
-# ground tripled the cost of every run of the amplitude loop.
+# ground made a run of the amplitude loop 3.6 times as long.
 proc blocks::instances {live {path ""}} {
     variable cells
     variable same_draws
-    set lines [top_lines $path]
-    set last -1
-    set index 0
-    foreach line $lines {
-        if {[dict exists $live [lindex [regexp -all -inline {\S+} $line] 0]]} {
-            set last $index
-        }
-        incr index
-    }
-    set lines [lrange $lines 0 $last]
     set result {}
-    foreach line $lines {
+    set kept 0
+    foreach line [top_lines $path] {
         set words [regexp -all -inline {\S+} $line]
         set cell [line_model $line]
         if {$cell ni $cells} continue
@@ -244,11 +235,12 @@ proc blocks::instances {live {path ""}} {
                 set nodes [dict get $live $name]
             }
             lappend result "$name [join $nodes] $cell"
+            set kept [llength $result]
         } elseif {$same_draws} {
             lappend result "$name [join [lrepeat [llength $nodes] 0]] $cell"
         }
     }
-    return $result
+    return [lrange $result 0 [expr {$kept - 1}]]
 }
 
 # Deck head shared by every run
