@@ -19,4 +19,6 @@ Fix
 
 The push bench has 60 minutes and the trim bench 75 before signoff gives them
 up; the benches' work, counted in steps and samples, is unchanged. The quad
-bench's cost per sample is the first place to cut CI time.
+bench's cost per sample was cut next (see "Quadrature samples that simulated
+the core at ground"), and the CI run on revision a0cba27 measured the pushing
+(331.3 ppm) in 3,225 s of wall time.

@@ -84,6 +84,10 @@ The core was drawn again (see "Layout of the core" in the README): the halves
 are images of each other under the rotation, with p and n swapped inside each
 half, the feeds cross in a shielded channel, and the degeneration resistor is
 12 by 2.03 um, ten times the area at the same resistance. The searched codes
-rose to 44, 25 and 52 (typ, slow, fast), a spread of 27 codes, and the quad bench gave a sigma of 0.51 degree over 20 samples with a mean of
--0.13 degree (CI run on revision f99b05d), so the row is met.
+rose to 44, 25 and 52 (typ, slow, fast), a spread of 27 codes, and the quad
+bench gave a sigma of 0.51 degree over 20 samples with a mean of -0.13 degree
+(CI run on revision f99b05d), so the row is met. With the amplitude loop and
+bias placed first in the top level, each seed draws other numbers for each
+device, and the CI run on revision a0cba27 gave 0.71 degree with a mean of
+-0.12 degree.
 

@@ -86,7 +86,7 @@ which follows the core's conductance and is what trims the tank.
 | Own susceptance change, 0 to 70 C | within ±40 uS | +14.6 uS | -28.5 uS | +33.9 uS |
 | Own susceptance curvature | under 2 uS | 0.78 uS | 1.45 uS | -1.07 uS |
 | Tail margin over saturation at 70 C | at least 50 mV | 303.2 mV | 61.5 mV | 481.2 mV |
-| Phase after a wrong-mode start at the searched code | 85 to 95 degrees | not run outside CI | 89.91 degrees (code 25) | 89.97 degrees (code 52) |
+| Phase after a wrong-mode start at the searched code | 85 to 95 degrees | 89.97 degrees (code 44, CI run on a0cba27) | 89.91 degrees (code 25) | 89.97 degrees (code 52) |
 
 The searched codes rose from 32, 10 and 43 on the first drawing to 44, 25 and
 52, a spread of 27 codes. The first compact drawing, with wide pair fingers,
@@ -116,9 +116,9 @@ searched codes from 42 to 46. A recorded run of `make decomposition` (samples
 
 The groups' root-sum-square is 0.57 degree against the whole run's 0.84. A
 device with its mismatch switched off draws no number, so a group's samples
-are other parts than the whole run's, and with ten samples the true sigma lies
-between 0.69 and 1.83 times the sample's at 95 % confidence; two of the whole run's ten
-samples (seeds 1 and 2, +1.55 and -1.63 degrees, with 0.1 and 3.7 % between
+are other parts than the whole run's, and with ten samples the true sigma
+lies between 0.69 and 1.83 times the sample's at 95 % confidence; two of the
+whole run's ten samples (seeds 1 and 2, +1.55 and -1.63 degrees, with 0.1 and 3.7 % between
 the tanks' amplitudes) lie beyond anything a group gave, and were not taken
 apart further. A rerun of seed 2's transient at half the step gave the same
 phase within 0.004 degree, and its rising, falling and fundamental phases agree,
@@ -249,9 +249,9 @@ the last 40 ns window. A run that ends in the wrong mode reads near -90 degrees.
 
 The quad bench's block runs place the cells of the top level in its order up
 to the last one that a run drives, with those it does not drive tied to
-ground, so that they draw the same mismatch numbers as the sample's transient. The bench prints the threshold
-shift of one core tail device from a block run and from the transient, and
-fails unless they agree.
+ground, so that they draw the same mismatch numbers as the sample's transient.
+The bench prints the threshold shift of one core tail device from a block run
+and from the transient, and fails unless they agree.
 
 ## Project layout
 
