@@ -4,7 +4,7 @@ CONFIG := signoff/tnull_osc.toml
 CORNER ?= typ
 SIGNOFF ?= signoff
 
-.PHONY: sim test own signoff pending layout plots stage aac loop halving crossed decomposition clean
+.PHONY: sim test own signoff pending layout model logic plots stage aac loop halving crossed decomposition clean
 
 # Run the whole oscillator at one corner
 sim: layout
@@ -27,6 +27,23 @@ build/layout/tnull_core.spice: build/layout/tnull_core.gds layout/merge.tcl layo
 	$(SIGNOFF) extract signoff/tnull_core.toml tnull_core -D merged=
 	tclsh layout/merge.tcl build/extracted/tnull_core.spice $@
 	tclsh layout/wiring.tcl $@ || (rm -f $@; exit 1)
+
+# Compile the oscillator model on the typical corner's table of the logic
+# bench (each bench compiles it again on the table of its own block runs)
+model: build/model/tnull_osc.osdi
+
+build/model/tnull_osc.osdi: model/tnull_osc.va tests/cases/model_table_typ.vams
+	mkdir -p build/model
+	cp tests/cases/model_table_typ.vams build/model/tnull_osc_table.vams
+	openvaf -I build/model model/tnull_osc.va -o $@
+
+# Reset test of the trim logic in Icarus, and its synthesis in Yosys
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_test.vvp logic/reset_test.sv logic/tnull_trim.sv
+	vvp -n build/logic/reset_test.vvp
+	yosys -q -p "read_slang logic/tnull_trim.sv; synth -top tnull_trim; check -assert; tee -o build/logic/synth_stat.txt stat"
+	grep -m1 "cells" build/logic/synth_stat.txt
 
 # Plot of the drawn core for the documentation (committed with its generator)
 plots: build/layout/tnull_core.gds

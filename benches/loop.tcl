@@ -18,7 +18,7 @@ set frequency [dict get $core drive]
 set amplitude [dict get $core amplitude]
 set vtail [dict get $core vtail]
 set conductance [expr {-[dict get $core g]}]
-set tank [model::tank_at $params $room]
+set tank [blocks::tank_at $params $room]
 set capacitance [expr {[dict get $tank c_node] / 2.0 + [dict get $core capacitance]}]
 if {[dict get $core loss_per_vtail] eq ""} {
     report::fail "no slope of the core's conductance against vtail at the balance"
@@ -114,14 +114,14 @@ for {set i 0} {$i < 100} {incr i} {
     }
 }
 set crossover [expr {sqrt($low * $high)}]
-set margin [expr {180.0 + [lindex [loop_gain $crossover] 1] * 180.0 / $model::pi}]
+set margin [expr {180.0 + [lindex [loop_gain $crossover] 1] * 180.0 / $measure::pi}]
 
 report::source "block runs of the cells ([blocks::core_view] core) at code $code and $room C, with the loop gain built from them"
 report::figure kappa $kappa %.3f
-report::figure envelope_pole_mhz [expr {$pole_envelope / (2 * $model::pi) / 1e6}] %.2f
+report::figure envelope_pole_mhz [expr {$pole_envelope / (2 * $measure::pi) / 1e6}] %.2f
 report::figure c_vtail_pf [expr {1e12 * $c_vtail}] %.3f
 report::figure ota_tau_ns [expr {1e9 * $tau_ota}] %.2f
 report::figure loop_current_ua_per_v [expr {1e6 * $per_amplitude}] %.3f
-report::figure crossover_mhz [expr {$crossover / (2 * $model::pi) / 1e6}] %.3f
+report::figure crossover_mhz [expr {$crossover / (2 * $measure::pi) / 1e6}] %.3f
 report::figure phase_margin_deg $margin %.1f
 report::finish

@@ -1,6 +1,5 @@
 # Supply pushing bench
 source [file join [file dirname [info script]] lib points.tcl]
-source [file join [file dirname [info script]] lib search.tcl]
 source [file join [file dirname [info script]] lib report.tcl]
 
 set supplies {1.14 1.26}
@@ -13,9 +12,9 @@ blocks::say "corner [blocks::setting corner]: process $::env(SIGNOFF_PROCESS), v
 report::require_cells {tnull_tank tnull_core tnull_aac tnull_bias}
 
 # block runs and the search at the nominal supply
-set params [report::block_runs {27 37} {0 32 63}]
-set code [report::searched_code $params \
-    "production search on the first-cut Tcl tank model, fed by block runs at [blocks::setting vdd] V"]
+set params [report::block_runs {27 37} $table::codes]
+lassign [report::searched_code $params \
+    "trim logic (tnull_trim in Icarus) searching the Verilog-A model on block runs at [blocks::setting vdd] V"] - code
 
 # block runs at each supply for the points' starting state
 set entries {}

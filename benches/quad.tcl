@@ -1,6 +1,5 @@
 # Quadrature error bench
 source [file join [file dirname [info script]] lib points.tcl]
-source [file join [file dirname [info script]] lib search.tcl]
 source [file join [file dirname [info script]] lib report.tcl]
 
 set room 27
@@ -64,14 +63,15 @@ if {[info exists ::env(SIGNOFF_MISMATCH_GROUP)]} {
 # block runs of this sample and its search
 # Every block run places all the cells of the top in its order, so that it
 # draws the same mismatch numbers as the transient, and the sample is trimmed
-# on its own mismatch as a part would be. A looser balance and the
-# transient's step are enough to pick the sample's code, and keep the sample
-# within its share of the run.
+# on its own mismatch as a part would be. A looser check of the loop's plane
+# and the transient's step are enough to pick the sample's code, and keep the
+# sample within its share of the run; the balance stays as tight as the trim
+# bench's, because each bit's weight is the difference of two balanced runs.
 set blocks::same_draws 1
 set blocks::step $step
-set params [report::block_runs [list $room 37] {0 32 63} "" {loss 2e-3 amplitude 0.02 far 1.0}]
-set code [report::searched_code $params \
-    "production search on the first-cut Tcl tank model, fed by this sample's block runs"]
+set params [report::block_runs [list $room 37] $table::codes "" {amplitude 0.02 far 1.0}]
+lassign [report::searched_code $params \
+    "trim logic (tnull_trim in Icarus) searching the Verilog-A model on this sample's block runs"] - code
 
 # one transient of the whole circuit
 report::source "transistors of the whole circuit (tnull_osc, [blocks::core_view] core) at code $code and $room C,\

@@ -1,8 +1,8 @@
 * TNULL coupling ratio and I/Q balance
 * tank nodes driven at 0.4 V in quadrature at 2.4 GHz through 50 ohm, vtail from a bench bias
 
-* code 44 is the searched code of the typical corner on the extracted core (trim bench)
-.param code=44
+* code 43 is the searched code of the typical corner on the extracted core (search bench)
+.param code=43
 * balancing unit current from the stage bench at the typical corner (extracted core), held at every corner
 .param iunit=3.6374u
 

@@ -1,10 +1,8 @@
 # Trim and drift bench
 source [file join [file dirname [info script]] lib points.tcl]
-source [file join [file dirname [info script]] lib search.tcl]
 source [file join [file dirname [info script]] lib report.tcl]
 
 set block_temperatures {0 27 37 70}
-set codes {0 32 63}
 set point_temperatures {0 27 70}
 set wrong_mode_stop 0.5e-6
 set sweep {}
@@ -39,41 +37,29 @@ if {!$blocks::loop_ready} {
 }
 
 # block runs
-set params [report::block_runs $block_temperatures $codes]
-if {$blocks::loop_ready} {
-    blocks::say "block runs of the cells at this corner ([blocks::core_view] core, with the amplitude loop and the top's wire loads):"
-} else {
-    blocks::say "block runs of the cells at this corner ([blocks::core_view] core, with the top's wire loads, fixed amplitude):"
-}
-foreach code $codes {
-    foreach t $block_temperatures {
-        set core [dict get $params core $code $t]
-        set per_vtail [dict get $core loss_per_vtail]
-        set per_vtail [expr {$per_vtail eq "" ? "not found" : [format "%+.2f %%" [expr {-$per_vtail}]]}]
-        blocks::say [format "  code %2d, %2d C: vtail %.4f V, amplitude %.4f V, core %+.4e %+.4ej S at %.5g GHz,\
-            %s of the loss for +10 mV of vtail, harmonics d3 %.2e c2 %.2e S^2, core current %.3f mA" \
-            $code $t [dict get $core vtail] [dict get $core amplitude] [dict get $core g] [dict get $core b] \
-            [expr {[dict get $core drive] / 1e9}] $per_vtail \
-            [dict get $core d3] [dict get $core c2] [expr {1e3 * [dict get $core supply_current]}]]
-    }
-}
+set params [report::block_runs $block_temperatures $table::codes]
+report::core_table $params
 
-# production search on the model
-set code [report::searched_code $params "first-cut Tcl tank model fed by the block runs above"]
+# production search of the trim logic on the model
+lassign [report::searched_code $params "trim logic (tnull_trim in Icarus) searching the Verilog-A model on the table of the block runs above"] \
+    osdi code
 blocks::say "searched code $code at the [blocks::setting corner] corner, against a window of 24 or more at every corner and 56 or less at the fast one"
 
 # block runs at the searched code
-# They join the model's samples, so the sweep and the points below start from
-# the searched code's own runs.
+# The points below start from the searched code's own runs, and a model
+# compiled on them shows what the table's fit between codes leaves.
 set params [report::code_table $params $code]
+set own [model::compile $params $code]
+report::slopes $osdi $code $own
 
 # model sweep from 0 to 70 C
-set model_drift [model::drift $params $code $sweep]
+set model_drift [model::drift $osdi $code $sweep]
 blocks::say "model drift at code $code: [join [lmap t $sweep d $model_drift {format "%d C %+.1f" $t $d}] {, }] ppm"
 lassign [measure::extremes $model_drift] high low
 report::figure model_drift_max_ppm $high %.2f
 report::figure model_drift_min_ppm $low %.2f
-set model_changes [model::drift $params $code {0 70}]
+set model_changes [lmap t {0 70} {lindex $model_drift [lsearch -exact $sweep $t]}]
+set own_changes [model::drift $own $code {0 70}]
 
 # transistor points at the searched code
 if {!$blocks::loop_ready} {
@@ -153,6 +139,7 @@ if {[dict size $frequencies] == [llength $point_temperatures]} {
         {*}$changes {*}$model_changes]
     report::source "model against transistors ([blocks::core_view] core), change from 27 C to 0 C and to 70 C"
     report::figure model_error_ppm [measure::model_error $model_changes $changes] %.2f
+    report::model_budget $outcome $changes $model_changes $own_changes
 }
 
 # phase after the wrong-mode start

@@ -69,12 +69,11 @@ Findings of the first review
      - With nearly square currents the harmonic frequency shift has a slope of
        -1.75 to -3.1 ppm/K, which a model fed by sinusoidal block runs misses.
      - blocker
-     - Linear stages, and the first-cut model carries the harmonic shift from the
-       harmonic currents of its block runs.
-     - trim bench at every corner: the model follows the transistors
-       within 11.2 ppm at typ (code 50), 19.1 ppm at slow (code 37) and
-       6.0 ppm at fast (code 54). The harmonic shift is carried from
-       the block runs' harmonic currents.
+     - Linear stages, and the Verilog-A model carries the harmonic shift
+       from the harmonic currents of its block runs, odd ones into the
+       differential and even ones into the common-mode impedance of the tank.
+     - trim bench at every corner: model_error_ppm, with its parts printed
+       (see "Oscillator model and trim search").
    * - R6
      - The CI run cost 360 to 710 CPU-minutes, and one trim run passed the
        30-minute limit of a single run.
@@ -111,8 +110,8 @@ Findings of the first review
        the search's vertex at 32 C misses the stretch row for about a third of
        null positions.
      - minor
-     - The table was corrected. The search keeps the 10 C warming and the
-       smallest slope, and the stretch rows are printed as they fall.
+     - The table was corrected. The trim logic keeps the 10 C warming and
+       the smallest slope, and the stretch rows are printed as they fall.
      - trim bench: model_drift_max_ppm and model_drift_min_ppm are
        printed as stretch rows at every corner.
    * - R10
@@ -128,10 +127,11 @@ Findings of the first review
      - A 24-bit count wraps every 7 ms, and a subtraction in the wrong width
        would pass every bench.
      - minor
-     - Count differences are taken modulo 2^24.
-     - The Tcl search takes count differences modulo 2^24 and its own
-       tests (tests/search.test) start the count near the wrap. The logic
-       bench case is not built yet.
+     - The trim logic takes every gate difference in 24 bits.
+     - logic bench: two of its three cases start the count so that the wrap
+       falls inside the first warm gate; the planted fault count_width
+       (the difference in 25 bits) fails both (recorded run on a patched
+       copy: codes 32 against 25 and 52).
 
 Cases of the second review
 --------------------------
@@ -444,9 +444,45 @@ results name, and from `make layout` for the wiring.
        first drawing spread them over 33 codes.
      - serious
      - The budget is a window of searched codes: 24 or more at every corner,
-       56 or less at fast, the spread within 32. The trim bench prints the code
-       against it, and two project rows judge it.
-     - trim bench: 44, 25 and 52 (typ, slow, fast), a spread of 27 codes.
+       56 or less at fast, 36 to 47 at typ, the spread within 32. The trim
+       bench prints the code that the trim logic returns on the model, and
+       two project rows judge it; the search bench's row judges the typical
+       code.
+     - trim bench (recorded runs): 43, 25 and 52 (typ, slow, fast), a
+       spread of 27 codes; search bench at typ: 43.
+   * - J3
+     - A planted fault on a model figure reruns its row's bench at every
+       corner of the row, and the trim bench costs 16 to 38 CPU-minutes a
+       corner.
+     - serious
+     - The search bench holds the block runs at 27 and 37 C and the search
+       alone. The planted fault tank_loss_tc (the inductor's top-metal
+       coefficient typed as 3.8e-4) is caught by the project row
+       code_window_typ, which runs at the typical corner only.
+     - CI: the faults check; the search bench prints its steps.
+   * - J4
+     - At the fast corner the frequency moves 45 to 57 ppm for each percent
+       of amplitude, and 33 to 44 ppm of the model's error there were not
+       explained on the first drawing.
+     - serious
+     - The trim bench prints the model's error in parts whose magnitudes
+       must add to under 80 ppm: the amplitude offset of the points from the
+       loop's plane times their sensitivity (under 20 ppm), the table's fit
+       between codes against a model on the searched code's own runs, the
+       points' settling, and the rest between that model and the
+       transistors.
+     - trim bench at every corner: model_amplitude_ppm, model_table_ppm,
+       model_settling_ppm, model_rest_ppm and their sum model_parts_ppm
+       beside model_error_ppm. Recorded runs (typ, slow, fast): errors 8.4,
+       6.2 and 5.8 ppm, parts adding to 40.8, 29.0 and 39.5 ppm, amplitude
+       parts 2.8, 1.8 and 12.6 ppm.
+   * - J7
+     - 4,200 gate periods give 2.08 ppm a count at 2.29 GHz, and the final
+       comparison can keep the farther of two codes.
+     - minor
+     - The logic's gates are 4,400 periods (1.98 ppm a count at 2.29 GHz)
+       and its final comparison uses 8,800.
+     - logic bench: it prints each case's count resolution.
    * - J5
      - The tail drains and pair sources of one side need 30 to 50 fF of strap
        unless each side's fingers are grouped.
@@ -469,6 +505,8 @@ results name, and from `make layout` for the wiring.
        should decide the quadrature sizing.
      - minor
      - k = 0.7 keeps the common-mode resonance near 5.7 GHz, the MIMs are
-       32.5 um a side, and the decomposition is recorded (H5).
+       32.5 um a side, and the decomposition is recorded (H5). The model
+       takes the tank's differential and common-mode inductance from the
+       tank's block runs in each mode.
      - Frequency row: 2.3927 GHz at code 32 at typ (osc bench, recorded run).
 

@@ -12,7 +12,7 @@ namespace eval blocks {
     variable runs 0
     variable cells {tnull_tank tnull_core tnull_aac tnull_bias}
     variable bench block
-    variable tolerance_loss 5e-4
+    variable tolerance_loss 5e-5
     variable tolerance_first 5e-3
     variable tolerance_amplitude 5e-3
     variable iterations 8
@@ -69,6 +69,10 @@ proc blocks::setup {bench_name} {
         seed $seed]
     file mkdir [file join [dict get $settings dir] blocks]
     return $settings
+}
+
+proc blocks::sorted_keys {dictionary} {
+    return [lsort -real [dict keys $dictionary]]
 }
 
 proc blocks::setting {name} {
@@ -292,8 +296,12 @@ proc blocks::run_each {decks} {
             set pending [lrange $pending 1 end]
             set outputs($deck) ""
             set logs($deck) [open [file rootname $deck].log w]
-            # ngspice resolves wrdata paths from its working folder
+            # ngspice resolves wrdata paths from its working folder, which is
+            # the deck's own
+            set here [pwd]
+            cd [file dirname [file normalize $deck]]
             set pipe [open "|ngspice -b [list [file tail $deck]] < /dev/null 2>@1" r]
+            cd $here
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list blocks::collect $pipe $deck]
             incr running
@@ -359,8 +367,9 @@ proc blocks::check_output {output status} {
 proc blocks::count_steps {output} {
     variable steps
     variable runs
-    foreach {- count} [regexp -all -inline {steps_run = (\d+)} $output] {
-        incr steps $count
+    # ngspice echoes a large count as 2.32086E+06
+    foreach {- count} [regexp -all -inline {steps_run = ([0-9.eE+-]+)} $output] {
+        incr steps [expr {round($count)}]
         incr runs
     }
 }
@@ -406,7 +415,7 @@ proc blocks::tank {temperatures {supply ""}} {
     set deck [write_deck [path tank.sp] $lines]
     in_folder {run [list $deck]}
 
-    set omega [expr {2 * $model::pi * $frequency}]
+    set omega [expr {2 * $measure::pi * $frequency}]
     set result {}
     # In common mode both halves feed the tap and both MIMs the ground; in the
     # differential run the source at p carries one half and one MIM.
@@ -414,10 +423,10 @@ proc blocks::tank {temperatures {supply ""}} {
         lassign [measure::read_table [path tank_common_$t.txt] 6 1] - common_re common_im - cap_re cap_im
         lassign [measure::read_table [path tank_diff_$t.txt] 3 1] - drive_re drive_im
         set y_cap [list [expr {[lindex $cap_re 0] / 2.0}] [expr {[lindex $cap_im 0] / 2.0}]]
-        set z_common [model::inverse [list [expr {[lindex $common_re 0] / 2.0}] [expr {[lindex $common_im 0] / 2.0}]]]
-        set z_ind [model::inverse [list [expr {-[lindex $drive_re 0] - [lindex $y_cap 0]}] \
+        set z_common [measure::inverse [list [expr {[lindex $common_re 0] / 2.0}] [expr {[lindex $common_im 0] / 2.0}]]]
+        set z_ind [measure::inverse [list [expr {-[lindex $drive_re 0] - [lindex $y_cap 0]}] \
             [expr {-[lindex $drive_im 0] - [lindex $y_cap 1]}]]]
-        set z_cap [model::inverse $y_cap]
+        set z_cap [measure::inverse $y_cap]
         dict set result $t [dict create \
             r_half [lindex $z_ind 0] \
             l_half [expr {[lindex $z_ind 1] / $omega}] \
@@ -427,6 +436,35 @@ proc blocks::tank {temperatures {supply ""}} {
             c_node [expr {-1.0 / ($omega * [lindex $z_cap 1])}]]
     }
     return $result
+}
+
+# Tank's block-run values at a temperature, linear between its runs
+proc blocks::tank_at {params temperature} {
+    set tank [dict get $params tank]
+    set temps [sorted_keys $tank]
+    set result {}
+    foreach field {l_half r_half l_common r_common c_node r_cap} {
+        set ys [lmap t $temps {dict get $tank $t $field}]
+        dict set result $field [measure::linear $temps $ys $temperature]
+    }
+    return $result
+}
+
+# Parallel loss conductance of the tank, differential
+# Differential drive puts both inductor halves and both MIMs in series.
+proc blocks::tank_loss {params temperature omega} {
+    set tank [tank_at $params $temperature]
+    set y_cap [measure::inverse [list [dict get $tank r_cap] [expr {-1.0 / ($omega * [dict get $tank c_node])}]]]
+    set y_ind [measure::inverse [list [dict get $tank r_half] [expr {$omega * [dict get $tank l_half]}]]]
+    return [expr {([lindex $y_cap 0] + [lindex $y_ind 0]) / 2.0}]
+}
+
+# Core's device capacitance at a temperature, from its lowest code
+proc blocks::core_capacitance {params temperature} {
+    set core [dict get $params core]
+    set lowest [dict get $core [lindex [sorted_keys $core] 0]]
+    set temps [sorted_keys $lowest]
+    return [measure::linear $temps [lmap t $temps {dict get $lowest $t capacitance}] $temperature]
 }
 
 # Code bits of a driven run, each from a source at the supply or ground
@@ -442,7 +480,7 @@ proc blocks::bit_sources {code} {
 # The entry keeps the raw admittance and adds the core's capacitance at code 0
 # and the coupling current's share of the susceptance.
 proc blocks::model_entry {core vtail slope drive c_devices} {
-    set omega [expr {2 * $model::pi * $drive}]
+    set omega [expr {2 * $measure::pi * $drive}]
     return [dict merge $core [dict create vtail $vtail loss_per_vtail $slope drive $drive \
         capacitance $c_devices coupling [expr {[dict get $core b] - $omega * $c_devices}]]]
 }
@@ -543,7 +581,7 @@ proc blocks::core_result {record frequency} {
         set v1 [measure::fourier $t $v_diff $frequency 1 $start]
         set sum_amplitude [expr {$sum_amplitude + hypot([lindex $v1 0], [lindex $v1 1]) / 2.0}]
         set i1 [measure::fourier $t $i_diff $frequency 1 $start]
-        set y [model::inverse $v1]
+        set y [measure::inverse $v1]
         set y [list [expr {[lindex $i1 0] * [lindex $y 0] - [lindex $i1 1] * [lindex $y 1]}] \
                     [expr {[lindex $i1 0] * [lindex $y 1] + [lindex $i1 1] * [lindex $y 0]}]]
         dict set result y_$side $y
@@ -561,7 +599,7 @@ proc blocks::core_result {record frequency} {
     dict set result g $sum_g
     dict set result b $sum_b
     dict set result amplitude $sum_amplitude
-    dict set result drive_phase [expr {fmod(($phase_q - $phase_i) * 180.0 / $model::pi + 540.0, 360.0) - 180.0}]
+    dict set result drive_phase [expr {fmod(($phase_q - $phase_i) * 180.0 / $measure::pi + 540.0, 360.0) - 180.0}]
     dict set result supply_current [expr {-[measure::mean $t [lmap a $iip b $iin c $iqp d $iqn {expr {$a + $b + $c + $d}}] $frequency $start]}]
 
     # tail margin, the drain's lowest voltage over the read cycles against the
@@ -827,8 +865,8 @@ proc blocks::balance_task {runs params action key value} {
             if {[dict exists $run loss]} {
                 set loss [dict get $run loss]
             } else {
-                set omega [expr {2 * $model::pi * [dict get $run frequency]}]
-                set loss [model::loss $params [lindex $key 1] $omega]
+                set omega [expr {2 * $measure::pi * [dict get $run frequency]}]
+                set loss [tank_loss $params [lindex $key 1] $omega]
             }
             return [expr {([dict get $value g] + $loss) / $loss}]
         }
@@ -853,7 +891,7 @@ proc blocks::core_entries {balanced drives} {
     set codes [lsort -integer [dict keys $balanced]]
     set lowest [lindex $codes 0]
     set b_lowest [dict get [lindex [dict get $balanced $lowest] 2] b]
-    set c_devices [expr {$b_lowest / (2 * $model::pi * [dict get $drives $lowest])}]
+    set c_devices [expr {$b_lowest / (2 * $measure::pi * [dict get $drives $lowest])}]
     set result {}
     foreach code $codes {
         lassign [dict get $balanced $code] vtail - core slope
@@ -872,9 +910,9 @@ proc blocks::write_params {params} {
 
 # Check the loop's plane at each balance and redo those that moved
 # The middle code is checked at every temperature, and another code only
-# where its vtail lies far from the middle's (15 mV unless the options say
-# otherwise), because the loop's output current bends away from a plane at
-# high vtail. Returns the balances, with those redone, and the checked planes.
+# where its vtail lies far from every vtail checked so far (15 mV unless the
+# options say otherwise), because the loop's output current bends away from
+# a plane at high vtail. Returns the balances, with those redone, and the checked planes.
 proc blocks::plane_checked {params runs second middle frequency supply options} {
     variable residuals
     set codes [lsort -integer -unique [lmap key [dict keys $runs] {lindex $key 0}]]
@@ -884,21 +922,36 @@ proc blocks::plane_checked {params runs second middle frequency supply options} 
         lappend points $t [lindex [dict get $second [list $middle $t]] 0]
     }
     set planes [check_planes [dict get $params plane] $points $frequency $supply "c${middle}_check"]
+
+    # each code takes the nearest plane checked within the distance, so that
+    # codes whose vtails lie together share one check
+    set checks {}
+    foreach {t middle_vtail} $points {
+        dict set checks $t [list [list $middle_vtail [dict get $planes $t]]]
+    }
     set own {}
     foreach code $codes {
         set far {}
-        foreach {t middle_vtail} $points {
+        foreach {t -} $points {
             set vtail [lindex [dict get $second [list $code $t]] 0]
-            if {$code != $middle && abs($vtail - $middle_vtail) > [dict get $options far]} {
+            set nearest ""
+            foreach check [dict get $checks $t] {
+                set distance [expr {abs($vtail - [lindex $check 0])}]
+                if {$distance <= [dict get $options far] && ($nearest eq "" || $distance < [lindex $nearest 0])} {
+                    set nearest [list $distance [lindex $check 1]]
+                }
+            }
+            if {$nearest eq ""} {
                 lappend far $t $vtail
             } else {
-                dict set own [list $code $t] [dict get $planes $t]
+                dict set own [list $code $t] [lindex $nearest 1]
             }
         }
         if {[llength $far]} {
             set checked [check_planes $planes $far $frequency $supply "c${code}_check"]
             foreach {t vtail} $far {
                 dict set own [list $code $t] [dict get $checked $t]
+                dict lappend checks $t [list $vtail [dict get $checked $t]]
             }
         }
     }
@@ -949,9 +1002,9 @@ proc blocks::characterize {temperatures codes {supply ""} {options {}}} {
     set all_temperatures [lsort -real -unique [concat $temperatures $room]]
 
     # tank alone
-    dict set params tank [tank $all_temperatures $supply]
-    set tank_room [model::tank_at $params $room]
-    set f_tank [expr {1.0 / (2 * $model::pi * sqrt(2.0 * [dict get $tank_room l_half] * [dict get $tank_room c_node] / 2.0))}]
+    dict set params tank [tank [lsort -real -unique [concat $all_temperatures 0 70]] $supply]
+    set tank_room [tank_at $params $room]
+    set f_tank [expr {1.0 / (2 * $measure::pi * sqrt(2.0 * [dict get $tank_room l_half] * [dict get $tank_room c_node] / 2.0))}]
     say "tank at $room C: L [format %.4g [expr {2 * [dict get $tank_room l_half]}]] H,\
         r [format %.4g [expr {2 * [dict get $tank_room r_half]}]] ohm,\
         C [format %.4g [expr {[dict get $tank_room c_node] / 2}]] F differential (block run)"
@@ -978,8 +1031,9 @@ proc blocks::characterize {temperatures codes {supply ""} {options {}}} {
         dict set partial core $code $room $entry
     }
     set drive {}
+    set at_room [model::frequencies [model::compile $partial] $codes [list $room]]
     foreach code $codes {
-        dict set drive $code [model::frequency $partial $code $room]
+        dict set drive $code [dict get $at_room $code $room]
     }
     say "first pass at $room C: code frequencies [join [lmap c $codes {format %.5g [dict get $drive $c]}] {, }] Hz (model)"
 
@@ -989,19 +1043,24 @@ proc blocks::characterize {temperatures codes {supply ""} {options {}}} {
     set runs {}
     foreach code $codes {
         lassign [dict get $first [list $code $room]] vtail - - slope
-        set omega [expr {2 * $model::pi * [dict get $drive $code]}]
-        set loss_room [model::loss $params $room $omega]
+        set omega [expr {2 * $measure::pi * [dict get $drive $code]}]
+        set loss_room [tank_loss $params $room $omega]
         foreach t $all_temperatures {
             set guess $vtail
             if {$slope ne "" && $slope < 0} {
-                set guess [expr {$vtail - ([model::loss $params $t $omega] / $loss_room - 1.0) / $slope}]
+                set guess [expr {$vtail - ([tank_loss $params $t $omega] / $loss_room - 1.0) / $slope}]
             }
             dict set runs [list $code $t] [dict create supply $supply temperature $t code $code \
                 frequency [dict get $drive $code] vtail_starts [list $guess [expr {$guess + 0.01 * $supply}]]]
         }
     }
     set second [balances $runs $params [dict get $options loss]]
-    set middle_of_codes [lindex $codes [expr {[llength $codes] / 2}]]
+    set middle_of_codes [lindex $codes 0]
+    foreach code $codes {
+        if {abs($code - 32) < abs($middle_of_codes - 32)} {
+            set middle_of_codes $code
+        }
+    }
 
     if {$loop_ready} {
         lassign [plane_checked $params $runs $second $middle_of_codes [dict get $drive $middle_of_codes] $supply $options] \
@@ -1045,13 +1104,14 @@ proc blocks::at_code {params code {options {}}} {
     variable loop_ready
     set options [dict merge [dict create loss $tolerance_loss amplitude $tolerance_amplitude far 0.015] $options]
     set supply [dict get $params supply]
-    set lowest [lindex [model::sorted_keys [dict get $params core]] 0]
-    set temperatures [model::sorted_keys [dict get $params core $lowest]]
+    set lowest [lindex [blocks::sorted_keys [dict get $params core]] 0]
+    set temperatures [blocks::sorted_keys [dict get $params core $lowest]]
     set runs {}
     set drive {}
+    set frequencies [model::frequencies [model::compile $params] [list $code] $temperatures]
     foreach t $temperatures {
-        dict set drive $t [model::frequency $params $code $t]
-        set vtail [dict get [model::core_at $params $code $t] vtail]
+        dict set drive $t [dict get $frequencies $code $t]
+        set vtail [table::core_value $params $code $t vtail]
         dict set runs [list $code $t] [dict create supply $supply temperature $t code $code \
             frequency [dict get $drive $t] vtail_starts [list $vtail [expr {$vtail + 0.005 * $supply}]]]
     }

@@ -7,6 +7,34 @@ namespace eval measure {
     variable counter_modulus [expr {1 << 24}]
 }
 
+# Inverse of a complex number held as {re im}
+proc measure::inverse {a} {
+    lassign $a re im
+    set norm [expr {$re * $re + $im * $im}]
+    if {$norm == 0} {
+        error "inverse of zero"
+    }
+    return [list [expr {$re / $norm}] [expr {-$im / $norm}]]
+}
+
+# Piecewise-linear interpolation with straight extension past both ends
+proc measure::linear {xs ys x} {
+    set n [llength $xs]
+    if {$n == 0 || $n != [llength $ys]} {
+        error "interpolation needs matching points"
+    }
+    if {$n == 1} {
+        return [lindex $ys 0]
+    }
+    set i 0
+    while {$i < $n - 2 && $x > [lindex $xs [expr {$i + 1}]]} {
+        incr i
+    }
+    lassign [lrange $xs $i [expr {$i + 1}]] x0 x1
+    lassign [lrange $ys $i [expr {$i + 1}]] y0 y1
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
+
 proc measure::finite {value} {
     return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }

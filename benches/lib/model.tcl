@@ -1,210 +1,160 @@
-# First-cut tank model
+# Runs of the Verilog-A model
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval model {
-    variable pi [expr {acos(-1)}]
-    variable harmonics {2 3}
-    variable core_fields {g capacitance coupling d2 c2 d3 c3 vtail amplitude}
+    variable source [file normalize [file join [file dirname [info script]] .. .. model tnull_osc.va]]
+    variable compiled 0
+
+    variable clock_hz 20e6
+
+    # Clock periods from the start of a search to the middle of its first
+    # warm gate: start, settling, room gate, settling, half a gate.
+    variable first_warm_gate 8616
 }
 
-# Complex helpers on {re im} pairs
-proc model::add {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+# Compile the model on a table of the block runs
+# Each table gets its own folder in the bench's run folder.
+proc model::compile {params {own ""}} {
+    variable compiled
+    set path [blocks::path table_[expr {$compiled + 1}].vams]
+    table::write $params $path $own
+    return [compile_table $path]
 }
 
-proc model::inverse {a} {
-    lassign $a re im
-    set norm [expr {$re * $re + $im * $im}]
-    if {$norm == 0} {
-        error "inverse of zero"
+# Compile the model on a table written before
+proc model::compile_table {path} {
+    variable source
+    variable compiled
+    set folder [blocks::path model_[incr compiled]]
+    file mkdir $folder
+    file copy -force $path [file join $folder tnull_osc_table.vams]
+    set osdi [file join $folder tnull_osc.osdi]
+    if {[catch {exec openvaf -I $folder $source -o $osdi 2>@1} message] || ![file exists $osdi]} {
+        error "OpenVAF did not compile the model on $path: $message"
     }
-    return [list [expr {$re / $norm}] [expr {-$im / $norm}]]
+    return $osdi
 }
 
-# Piecewise-linear interpolation with straight extension past both ends
-proc model::linear {xs ys x} {
-    set n [llength $xs]
-    if {$n == 0 || $n != [llength $ys]} {
-        error "interpolation needs matching points"
-    }
-    if {$n == 1} {
-        return [lindex $ys 0]
-    }
-    set i 0
-    while {$i < $n - 2 && $x > [lindex $xs [expr {$i + 1}]]} {
-        incr i
-    }
-    set x0 [lindex $xs $i]
-    set x1 [lindex $xs [expr {$i + 1}]]
-    set y0 [lindex $ys $i]
-    set y1 [lindex $ys [expr {$i + 1}]]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
-}
-
-# Lagrange polynomial through every point
-proc model::lagrange {xs ys x} {
-    set n [llength $xs]
-    if {$n == 0 || $n != [llength $ys]} {
-        error "interpolation needs matching points"
-    }
-    set sum 0.0
-    for {set i 0} {$i < $n} {incr i} {
-        set term [lindex $ys $i]
-        set xi [lindex $xs $i]
-        for {set j 0} {$j < $n} {incr j} {
-            if {$j == $i} continue
-            set xj [lindex $xs $j]
-            set term [expr {$term * ($x - $xj) / double($xi - $xj)}]
+# Frequencies of a compiled model at codes and temperatures, in Hz
+# One instance a code, its bits tied to vdd or ground, each temperature an
+# operating point.
+proc model::frequencies {osdi codes temperatures {name model_frequencies}} {
+    set folder [file dirname $osdi]
+    set lines [list "* model frequencies" "vt t 0 27" "vhigh high 0 1.2" "vsample sample 0 0"]
+    foreach code $codes {
+        set bits [lmap k {0 1 2 3 4 5} {expr {($code >> $k) & 1 ? "high" : "0"}}]
+        set counts {}
+        for {set k 0} {$k < 24} {incr k} {
+            lappend counts q${code}_$k
         }
-        set sum [expr {$sum + $term}]
+        lappend lines "nc$code t $bits sample f$code $counts tnull_osc"
     }
-    return $sum
-}
-
-proc model::sorted_keys {dictionary} {
-    return [lsort -real [dict keys $dictionary]]
-}
-
-# Tank parameters at a temperature
-proc model::tank_at {params temperature} {
-    set tank [dict get $params tank]
-    set temps [sorted_keys $tank]
-    set result {}
-    foreach field {l_half r_half l_common r_common c_node r_cap} {
-        set ys {}
-        foreach t $temps {
-            lappend ys [dict get $tank $t $field]
-        }
-        dict set result $field [linear $temps $ys $temperature]
-    }
-    return $result
-}
-
-# Capacitor branch of one node (MIM with its series resistance)
-proc model::cap_admittance {tank omega} {
-    set c [dict get $tank c_node]
-    set zc [list [dict get $tank r_cap] [expr {-1.0 / ($omega * $c)}]]
-    return [inverse $zc]
-}
-
-# Inductor branch of one node, from the centre tap, in the differential mode
-# and in the common mode (the coupled halves give each its own inductance)
-proc model::inductor_admittance {tank omega} {
-    return [inverse [list [dict get $tank r_half] [expr {$omega * [dict get $tank l_half]}]]]
-}
-
-proc model::common_admittance {tank omega} {
-    return [inverse [list [dict get $tank r_common] [expr {$omega * [dict get $tank l_common]}]]]
-}
-
-# Differential admittance of the tank
-# Differential drive puts both inductor halves in series and both MIMs in series.
-proc model::tank_admittance {tank omega} {
-    set y_cap [cap_admittance $tank $omega]
-    set y_ind [inductor_admittance $tank $omega]
-    return [list [expr {([lindex $y_cap 0] + [lindex $y_ind 0]) / 2.0}] \
-                 [expr {([lindex $y_cap 1] + [lindex $y_ind 1]) / 2.0}]]
-}
-
-# Core quantities at a code and temperature
-# Each sampled code is first interpolated in temperature, then a polynomial runs
-# through the codes.
-proc model::core_at {params code temperature} {
-    variable core_fields
-    set core [dict get $params core]
-    set codes [sorted_keys $core]
-    set result {}
-    foreach field $core_fields {
-        set at_codes {}
-        foreach c $codes {
-            set temps [sorted_keys [dict get $core $c]]
-            set ys {}
-            foreach t $temps {
-                lappend ys [dict get $core $c $t $field]
-            }
-            lappend at_codes [linear $temps $ys $temperature]
-        }
-        dict set result $field [lagrange $codes $at_codes $code]
-    }
-    return $result
-}
-
-# Capacitance of the core devices, differential
-# At code 0 no coupling current flows, so the core's capacitance there is
-# taken as that of its devices, wires and detector inputs alone.
-proc model::core_capacitance {params temperature} {
-    set core [dict get $params core]
-    set lowest [lindex [sorted_keys $core] 0]
-    return [dict get [core_at $params $lowest $temperature] capacitance]
-}
-
-# Harmonic (Groszkowski) susceptance
-# The core's harmonic currents flow into the tank, which is capacitive above
-# resonance. Their reactive power must be balanced at the fundamental, so the
-# tank runs at this extra (negative) susceptance. Odd harmonics are differential
-# and even ones common mode, and each sees its own tank impedance.
-proc model::harmonic_susceptance {tank core c_core omega} {
-    variable harmonics
-    set sum 0.0
-    foreach n $harmonics {
-        set w [expr {$n * $omega}]
-        set y_core [list 0.0 [expr {$w * $c_core}]]
-        set z_diff [inverse [add [tank_admittance $tank $w] $y_core]]
-        set y_core_node [list 0.0 [expr {2.0 * $w * $c_core}]]
-        set z_node [inverse [add [add [cap_admittance $tank $w] [common_admittance $tank $w]] $y_core_node]]
-        set sum [expr {$sum + $n * ([lindex $z_diff 1] * [dict get $core d$n] \
-                                    + 2.0 * [lindex $z_node 1] * [dict get $core c$n])}]
-    }
-    return $sum
-}
-
-# Net susceptance of one tank with its core
-# The core's susceptance is split into the capacitance that it shows at code 0,
-# which follows the frequency, and the coupling current's share, which is
-# taken as fixed over the few tenths of a percent that the frequency moves.
-proc model::susceptance {params code temperature omega} {
-    set tank [tank_at $params $temperature]
-    set core [core_at $params $code $temperature]
-    set c_core [core_capacitance $params $temperature]
-    set b_tank [lindex [tank_admittance $tank $omega] 1]
-    return [expr {$b_tank + $omega * $c_core + [dict get $core coupling] \
-                  - [harmonic_susceptance $tank $core $c_core $omega]}]
-}
-
-# Oscillation frequency in Hz
-# The net susceptance rises with frequency near resonance, so the root is
-# bracketed around the tank's own resonance and halved down to 1e-13.
-proc model::frequency {params code temperature} {
-    variable pi
-    set tank [tank_at $params $temperature]
-    set omega0 [expr {1.0 / sqrt(2.0 * [dict get $tank l_half] * [dict get $tank c_node] / 2.0)}]
-    set low [expr {0.7 * $omega0}]
-    set high [expr {1.3 * $omega0}]
-    set s_low [susceptance $params $code $temperature $low]
-    set s_high [susceptance $params $code $temperature $high]
-    if {$s_low >= 0 || $s_high <= 0} {
-        error "no oscillation frequency within 30 % of the tank's resonance at code $code, $temperature C"
-    }
-    for {set i 0} {$i < 60 && ($high - $low) > 1e-13 * $low} {incr i} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[susceptance $params $code $temperature $middle] < 0} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 4.0 / $pi}]
-}
-
-# Parallel loss conductance of the tank
-proc model::loss {params temperature omega} {
-    return [lindex [tank_admittance [tank_at $params $temperature] $omega] 0]
-}
-
-# Frequency change against 27 C over a temperature list, in ppm
-proc model::drift {params code temperatures {reference 27.0}} {
-    set f_reference [frequency $params $code $reference]
-    set result {}
+    lappend lines ".model tnull_osc tnull_osc" ".control" "pre_osdi [file tail $osdi]" "option numdgt=15"
+    set index 0
     foreach t $temperatures {
-        lappend result [expr {([frequency $params $code $t] - $f_reference) / $f_reference * 1e6}]
+        lappend lines "alter vt dc=$t" "op" "wrdata ${name}_[incr index].txt [lmap code $codes {format v(f%d) $code}]"
+    }
+    lappend lines "echo run_complete" ".endc"
+    set deck [blocks::write_deck [file join $folder $name.sp] $lines]
+    if {[catch {blocks::run [list $deck]} message]} {
+        error "model run: $message"
+    }
+
+    # wrdata gives a scale column before each vector
+    set result {}
+    set index 0
+    foreach t $temperatures {
+        set columns [measure::read_table [file join $folder ${name}_[incr index].txt] [expr {2 * [llength $codes]}] 1]
+        foreach code $codes {- column} $columns {
+            dict set result $code $t [expr {1e9 * [lindex $column 0]}]
+        }
     }
     return $result
+}
+
+# Frequency of the model on a table, in Hz
+proc model::frequency {params code temperature} {
+    return [dict get [frequencies [compile $params] [list $code] [list $temperature]] $code $temperature]
+}
+
+# Frequency change against the reference temperature, in ppm
+proc model::drift {osdi code temperatures {reference 27}} {
+    set all [lsort -real -unique [concat $temperatures $reference]]
+    set frequencies [dict get [frequencies $osdi [list $code] $all model_drift_$code] $code]
+    set f_reference [dict get $frequencies $reference]
+    return [lmap t $temperatures {measure::ppm [dict get $frequencies $t] $f_reference}]
+}
+
+# Count start that puts the wrap in the middle of the first warm gate
+# The first trial is code 32, and 27 C gives its frequency near enough.
+proc model::wrap_start {osdi} {
+    variable clock_hz
+    variable first_warm_gate
+    set frequency [dict get [frequencies $osdi 32 27 model_wrap] 32 27]
+    return [expr {(1 << 24) - round($frequency * $first_warm_gate / $clock_hz)}]
+}
+
+# Deck of a production search of the trim logic on a compiled model
+# The logic runs in Icarus under d_cosim, against the model in ngspice, from
+# the plain deck benches/search_logic.sp with the count started at
+# count_start, and the deck's files named by their paths in the model's
+# folder.
+proc model::search_deck {osdi {count_start 0} {name search}} {
+    variable source
+    set root [file dirname [file dirname $source]]
+    set folder [file dirname $osdi]
+    set vvp [file join $folder tnull_trim.vvp]
+    if {![file exists $vvp] && [catch {exec iverilog -g2012 -o $vvp \
+            [file join $root logic tnull_trim_cosim.sv] [file join $root logic tnull_trim.sv] 2>@1} message]} {
+        error "Icarus did not compile the trim logic: $message"
+    }
+    set handle [open [file join $root benches search_logic.sp] r]
+    set text [read $handle]
+    close $handle
+    foreach {pattern replacement} [list {^\.param count_start=0$} ".param count_start=$count_start" \
+            {^pre_osdi tnull_osc\.osdi$} "pre_osdi $osdi" {sim_args=\["\./tnull_trim\.vvp"\]} "sim_args=\[\"$vvp\"\]"] {
+        if {![regsub -line $pattern $text $replacement text]} {
+            error "benches/search_logic.sp has no line that matches $pattern"
+        }
+    }
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    return $deck
+}
+
+# Code that the logic left when it raised done, from a search's log
+proc model::search_code {deck} {
+    set handle [open [file rootname $deck].log r]
+    set log [read $handle]
+    close $handle
+    set levels {}
+    foreach {- signal value} [regexp -all -inline {(\w+)_level\s*=\s*(\S+)} $log] {
+        dict set levels $signal $value
+    }
+    foreach signal {done b0 b1 b2 b3 b4 b5} {
+        if {![dict exists $levels $signal] || ![measure::finite [dict get $levels $signal]]} {
+            error "search run: no level of $signal at the end"
+        }
+    }
+    if {[dict get $levels done] < 0.6} {
+        error "search run: the logic did not raise done"
+    }
+    set code 0
+    foreach k {0 1 2 3 4 5} {
+        if {[dict get $levels b$k] > 0.6} {
+            incr code [expr {1 << $k}]
+        }
+    }
+    return $code
+}
+
+# Production search on a compiled model, returning the code
+proc model::search {osdi {count_start 0} {name search}} {
+    set deck [search_deck $osdi $count_start $name]
+    if {[catch {blocks::run [list $deck]} message]} {
+        error "search run: $message"
+    }
+    return [search_code $deck]
 }

@@ -17,9 +17,9 @@ namespace eval points {
 # that cancels its loss, rings once at the step and once at a quarter of it.
 # The differences in frequency and in growth rate are the integration's own.
 proc points::integration {params temperature frequency step} {
-    set omega [expr {2 * $model::pi * $frequency}]
-    set c_core [model::core_capacitance $params $temperature]
-    set loss [model::loss $params $temperature $omega]
+    set omega [expr {2 * $measure::pi * $frequency}]
+    set c_core [blocks::core_capacitance $params $temperature]
+    set loss [blocks::tank_loss $params $temperature $omega]
     set decks {}
     foreach {label h} [list coarse $step fine [expr {$step / 4.0}]] {
         set name [format "ringing_t%s_%s" $temperature $label]
@@ -80,13 +80,12 @@ proc points::window_amplitude {times values frequency from to} {
 # own values. The kick charge puts the amplitude on the tank's capacitance
 # together with the devices' own.
 proc points::start {params code temperature supply integration label {rounds 2}} {
-    set core [model::core_at $params $code $temperature]
-    set tank [model::tank_at $params $temperature]
-    set capacitance [expr {[dict get $tank c_node] / 2.0 + [model::core_capacitance $params $temperature]}]
+    set tank [blocks::tank_at $params $temperature]
+    set capacitance [expr {[dict get $tank c_node] / 2.0 + [blocks::core_capacitance $params $temperature]}]
     set frequency [expr {[model::frequency $params $code $temperature] * (1 + [dict get $integration ratio])}]
-    set loss [expr {[model::loss $params $temperature [expr {2 * $model::pi * $frequency}]] \
+    set loss [expr {[blocks::tank_loss $params $temperature [expr {2 * $measure::pi * $frequency}]] \
         - 2 * $capacitance * [dict get $integration damping]}]
-    set vtail [dict get $core vtail]
+    set vtail [table::core_value $params $code $temperature vtail]
     set key [list $code $temperature]
     set plane [dict get $params plane $temperature]
     for {set round 1} {$round <= $rounds} {incr round} {
@@ -122,7 +121,7 @@ proc points::sensitivity {params code temperature start label} {
             vtail_starts [list $vtail [expr {$vtail + 0.005 * $supply}]]]
     }
     set balanced [blocks::balances $runs $params]
-    set c_devices [model::core_capacitance $params $temperature]
+    set c_devices [blocks::core_capacitance $params $temperature]
     set frequencies {}
     foreach tag {base more} {
         lassign [dict get $balanced [list $code $temperature $tag]] run_vtail - run slope

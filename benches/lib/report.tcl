@@ -67,12 +67,99 @@ proc report::block_runs {args} {
     return $params
 }
 
-# Run the production search on the model and print its code
+# Run the production search of the trim logic on the model
+# The model is compiled on the table of these block runs, and the search
+# starts with the count near its wrap, so that a gate crosses it as on a
+# tester. Returns the compiled model and the code.
 proc report::searched_code {params description} {
     report::source $description
-    set code [dict get [search::run [list model::frequency $params] 0 blocks::say] code]
+    if {[catch {
+        set osdi [model::compile $params]
+        set code [model::search $osdi [model::wrap_start $osdi]]
+    } message]} {
+        report::fail "search on the model: $message"
+        report::finish
+    }
     report::figure code $code %d
-    return $code
+    return [list $osdi $code]
+}
+
+# Model's temperature slope at a code and its neighbours
+# The slope from 27 to 37 C is what the search weighs, in ppm/K and in counts
+# of a 4,400-period gate. A model compiled on the code's own block runs gives
+# the code's slope a second time.
+proc report::slopes {osdi code {own ""}} {
+    set codes [lsort -integer -unique [list [expr {max($code - 1, 0)}] $code [expr {min($code + 1, 63)}]]]
+    set sources [list "table of the block runs" [model::frequencies $osdi $codes {27 37} model_slopes]]
+    if {$own ne ""} {
+        lappend sources "the code's own block runs" [model::frequencies $own [list $code] {27 37} model_slopes]
+    }
+    foreach {label frequencies} $sources {
+        dict for {code_here at} $frequencies {
+            set f27 [dict get $at 27]
+            set f37 [dict get $at 37]
+            blocks::say [format "model slope at code %d: %+.3f ppm/K, %+.1f counts a gate (%s)" $code_here \
+                [expr {[measure::ppm $f37 $f27] / 10.0}] [expr {($f37 - $f27) * 4400 / $model::clock_hz}] $label]
+        }
+    }
+}
+
+# Core's block runs at the table's codes
+proc report::core_table {params} {
+    blocks::say "block runs of the cells at this corner ([blocks::core_view] core[expr {$blocks::loop_ready ? ", with the amplitude loop" : ", fixed amplitude"}] and the top's wire loads):"
+    dict for {code temperatures} [dict get $params core] {
+        dict for {t core} $temperatures {
+            set per_vtail [dict get $core loss_per_vtail]
+            set per_vtail [expr {$per_vtail eq "" ? "not found" : [format "%+.2f %%" [expr {-$per_vtail}]]}]
+            blocks::say [format "  code %2d, %2s C: vtail %.4f V, amplitude %.4f V, core %+.4e %+.4ej S at %.5g GHz,\
+                %s of the loss for +10 mV of vtail, harmonics d3 %.2e c2 %.2e S^2, core current %.3f mA" \
+                $code $t [dict get $core vtail] [dict get $core amplitude] [dict get $core g] [dict get $core b] \
+                [expr {[dict get $core drive] / 1e9}] $per_vtail \
+                [dict get $core d3] [dict get $core c2] [expr {1e3 * [dict get $core supply_current]}]]
+        }
+    }
+}
+
+# Parts of the model's error against the transistors
+# The amplitude part is what the points' offset from the loop's plane moves
+# the transistors' change by (its share of the budget is 20 ppm); the table
+# part is the table's fit between codes, against a model on the searched
+# code's own runs; the settling part bounds what the points leave unsettled;
+# the rest lies between the model on the code's own runs and the
+# transistors. The parts' magnitudes must add to under 80 ppm.
+proc report::model_budget {outcome changes model_changes own_changes} {
+    set shifts {}
+    set settling {}
+    foreach t {0 27 70} {
+        set start [dict get $outcome ${t}c start]
+        set point [dict get $outcome ${t}c result]
+        set plane [blocks::regulated [dict get $start plane] [dict get $point vtail]]
+        set offset [expr {100 * ([dict get $point amplitude_i] / $plane - 1)}]
+        dict set shifts $t [expr {[dict get $start sensitivity] * $offset}]
+        dict set settling $t [expr {abs([dict get $point residual]) + abs([dict get $point bound])}]
+    }
+    set parts {}
+    set sum 0.0
+    foreach t {0 70} change $changes model $model_changes own $own_changes {
+        set amplitude [expr {[dict get $shifts $t] - [dict get $shifts 27]}]
+        set values [dict create amplitude $amplitude table [expr {$model - $own}] \
+            settling [expr {[dict get $settling $t] + [dict get $settling 27]}] rest [expr {$own - ($change - $amplitude)}]]
+        set total [expr {abs($amplitude) + abs([dict get $values table]) + [dict get $values settling] + abs([dict get $values rest])}]
+        blocks::say [format "model error at %d C: %+.1f ppm, of which amplitude %+.1f, table %+.1f, settling within %.1f,\
+            rest %+.1f; the parts add to %.1f ppm" $t [expr {$model - $change}] [dict get $values amplitude] \
+            [dict get $values table] [dict get $values settling] [dict get $values rest] $total]
+        dict for {name value} $values {
+            if {![dict exists $parts $name] || abs($value) > [dict get $parts $name]} {
+                dict set parts $name [expr {abs($value)}]
+            }
+        }
+        set sum [expr {max($sum, $total)}]
+    }
+    dict for {name value} $parts {
+        report::figure model_${name}_ppm $value %.2f
+    }
+    report::figure model_parts_ppm $sum %.2f
+    blocks::say "model error budget: the parts add to under 80 ppm, the amplitude's share under 20 ppm"
 }
 
 # Susceptance budget of the core at one code
@@ -83,11 +170,11 @@ proc report::searched_code {params description} {
 # change from 0 to 70 C and the curvature, which is the value at 27 C less the
 # straight line from 0 to 70 C.
 proc report::budget {core code} {
-    set lowest [lindex [model::sorted_keys $core] 0]
+    set lowest [lindex [blocks::sorted_keys $core] 0]
     set room [dict get $core $code 27]
     set share [expr {([dict get $room b] - [dict get $core $lowest 27 b]) / [dict get $room g]}]
     set result [dict create share $share]
-    foreach t [model::sorted_keys [dict get $core $code]] {
+    foreach t [blocks::sorted_keys [dict get $core $code]] {
         set entry [dict get $core $code $t]
         dict set result total values $t [dict get $entry b]
         dict set result own values $t [expr {[dict get $entry b] - $share * [dict get $entry g]}]
@@ -113,7 +200,7 @@ proc report::code_table {params code} {
     set core [dict get $params core]
     set budget [budget $core $code]
     blocks::say "block runs at the searched code $code, core with its arrays under the loop:"
-    foreach t [model::sorted_keys [dict get $core $code]] {
+    foreach t [blocks::sorted_keys [dict get $core $code]] {
         set entry [dict get $core $code $t]
         set residual [dict get $entry plane_residual]
         set residual [expr {$residual eq "" ? "not checked" : [format "%+.2f %%" [expr {100 * $residual}]]}]

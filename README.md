@@ -37,9 +37,12 @@ less from 0 to 70 C.
 The table gives each row of the specification with its worst value over the
 typical, slow and fast corners. The figures come from recorded runs of
 `signoff sim signoff/tnull_osc.toml BENCH --corner CORNER` on the second
-drawing of the core (revisions 11bfc2b to fff073e, which change the benches'
-code but neither the circuits nor the drawn layout), one bench at one corner at
-a time; CI runs the same benches whole. Every bench simulates the extracted core
+drawing of the core, one bench at one corner at a time; CI runs the same
+benches whole. The osc and quad figures come from runs on revisions 11bfc2b to
+a0cba27 (which change the benches' code but neither the circuits nor the drawn
+layout), whose search was a first-cut Tcl model; the trim, push, search and
+logic figures come from runs of the trim logic's search on the Verilog-A
+model, made with this revision's benches before it was committed. Every bench simulates the extracted core
 (the drawn tnull_core with its wiring capacitance) with the schematic tanks,
 amplitude loop and bias; signoff's table calls that view "schematic", because
 those three cells are not drawn. A row that is not met is listed, with its
@@ -47,7 +50,7 @@ reason, in signoff/pending.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Drift from 0 to 70 C after trim | within ±200 ppm | -136.6 ppm at 70 C (typ -71.8 and -49.5, slow -17.1 and -71.3, fast -124.2 at 0 C) | fast | extracted core | trim bench |
+| Drift from 0 to 70 C after trim | within ±200 ppm | -136.4 ppm at 70 C, code 52 (typ -57.9 and -73.7 at code 43, slow -17.1 and -71.3 at code 25, fast -123.8 at 0 C) | fast | extracted core | trim bench |
 | Supply pushing, 1.14 to 1.26 V | under 400 ppm | 331.4 ppm (code 44) | typ | extracted core | push bench |
 | Start-up to 90 % of the amplitude | under 2 us | 858 ns at fast (typ 670, slow 709) | | extracted core | osc bench |
 | Quadrature error, sigma over mismatch | under 1.5 degrees | 0.71 degree over 20 samples, mean -0.12 degree, codes 42 to 46 (CI run on a0cba27) | typ | extracted core | quad bench |
@@ -57,9 +60,10 @@ reason, in signoff/pending.
 | Frequency at code 32 | 2.352 to 2.448 GHz | 2.3927 GHz | typ | extracted core | osc bench |
 | Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 89.46 degrees at fast, 90.64 at slow (typ 89.77 and 89.82) | | extracted core | osc bench |
 | Envelope overshoot after enable | under 20 % | 10.3 % at slow (typ 0.05, fast 0.09) | | extracted core | osc bench |
-| Model against transistors | under 80 ppm | 14.3 ppm at fast (typ 11.8, slow 6.1) | | model and extracted core | trim bench |
-| Drift on the model (stretch) | within ±120 ppm | -144.0 ppm at fast (not met; typ -60.1, slow -77.4) | | model | trim bench |
-| Logic bench, flow slack and violations | | not built | | | |
+| Model against transistors | under 80 ppm | 8.4 ppm at typ (slow 6.2, fast 5.8) | | Verilog-A model and extracted core | trim bench |
+| Drift on the model (stretch) | within ±120 ppm | -138.6 ppm at fast (not met; typ -65.4, slow -65.1) | | Verilog-A model | trim bench |
+| Logic bench | no failed case | 0 failed: reset test, and the search on the typical, slow and fast tables returned codes 43, 25 and 52, each the code of smallest slope | | trim logic and Verilog-A model | logic bench |
+| Flow slack and violations | | not built | | | |
 
 The drawn core's own configuration, `signoff run signoff/tnull_core.toml`,
 judges DRC, LVS and extraction and the rows of the ratio bench:
@@ -74,7 +78,15 @@ judges DRC, LVS and extraction and the rows of the ratio bench:
 Both planted faults of the core are caught in recorded runs of the ratio bench
 at the typical corner on patched copies: bit 4 drawn and netlisted with 32
 units gives m = 0.500, and the feed channel's grounded lines drawn in the I half
-only part the couplings by -1.81 degrees at code 44.
+only part the couplings by -1.81 degrees at code 44 (the ratio bench now runs
+at code 43, the typical corner's searched code).
+
+The whole oscillator's configuration carries two planted faults, each caught
+in a recorded run on a patched copy: the inductor's top-metal coefficient
+typed as 3.8e-4 moves the search bench's typical code from 43 to 63, out of
+the row code_window_typ (36 to 47), and the trim logic's gate difference taken
+in 25 bits returns code 32 in the logic bench's two cases whose count wraps
+inside a gate, against 25 and 52.
 
 The trim bench's block runs at the searched code give the core's budgets. The
 core's own susceptance is its susceptance less the coupling current's share,
@@ -82,18 +94,40 @@ which follows the core's conductance and is what trims the tank.
 
 | Figure | Aim | typ | slow | fast |
 |---|---|---|---|---|
-| Searched code | 24 or more, at fast 56 or less | 44 | 25 | 52 |
-| Own susceptance change, 0 to 70 C | within ±40 uS | +14.6 uS | -28.5 uS | +33.9 uS |
-| Own susceptance curvature | under 2 uS | 0.78 uS | 1.45 uS | -1.07 uS |
-| Tail margin over saturation at 70 C | at least 50 mV | 303.2 mV | 61.5 mV | 481.2 mV |
-| Phase after a wrong-mode start at the searched code | 85 to 95 degrees | 89.97 degrees (code 44, CI run on a0cba27) | 89.91 degrees (code 25) | 89.97 degrees (code 52) |
+| Searched code (trim logic on the model) | 24 or more, at typ 36 to 47, at fast 56 or less | 43 | 25 | 52 |
+| Searched code of the first-cut Tcl search (CI run on c17ed5a) | | 44 | 25 | 52 |
+| Own susceptance change, 0 to 70 C | within ±40 uS | +14.5 uS | -28.3 uS | +33.7 uS |
+| Own susceptance curvature | under 2 uS | 0.64 uS | 1.53 uS | -1.17 uS |
+| Tail margin over saturation at 70 C | at least 50 mV | 302.4 mV | 61.6 mV | 481.2 mV |
+| Phase after a wrong-mode start at the searched code | 85 to 95 degrees | 89.97 degrees | 89.91 degrees | 89.97 degrees |
 
-The searched codes rose from 32, 10 and 43 on the first drawing to 44, 25 and
-52, a spread of 27 codes. The first compact drawing, with wide pair fingers,
-searched code 26 at the typical corner; the core's pair keeps its 0.15 um
-fingers (see "Wide pair fingers in the compact core"). The wiring on the core's
-split sources and tank nodes is above its aim for the same reason and is listed
-in signoff/pending.
+The logic's search returns the code of smallest temperature slope of its
+model. It agrees with the first-cut Tcl search at the slow and fast corners
+and lies one code below it at the typical one: the Tcl model read the core
+between codes 0, 32 and 63 and the searched code's own runs, where the table
+now takes each bit's own runs. The model's slope there is -1.2 counts of a
+4,400-period gate at code 43 and +2.2 at code 44 (search bench), and a
+model compiled on code 43's own block runs gives -5.7 (trim bench), so the
+two codes lie within the table's part of the model's error.
+
+The model's error against the transistors comes in parts (trim bench; see
+"Oscillator model and trim search" in doc/):
+
+| Part, worst of 0 and 70 C | typ | slow | fast |
+|---|---|---|---|
+| Amplitude offset from the loop's plane (under 20 ppm) | 2.8 ppm | 1.8 ppm | 12.6 ppm |
+| Table's fit against the code's own runs | 20.8 ppm | 14.9 ppm | 5.2 ppm |
+| Points' settling | 2.0 ppm | 2.0 ppm | 1.8 ppm |
+| Rest, model on the code's own runs against the transistors | 15.2 ppm | 10.8 ppm | 19.9 ppm |
+| Sum of the parts at the worse temperature (under 80 ppm) | 40.8 ppm | 29.0 ppm | 39.5 ppm |
+| Model's error | 8.4 ppm | 6.2 ppm | 5.8 ppm |
+
+The fast corner's error of 48 and 55 ppm on the first drawing, of which the
+plane explained 4 and 22 ppm, is now 5.8 ppm: its amplitude part is 12.6 ppm
+at 70 C, where the point ran 0.26 % below the loop's plane (0.03 % at 27 C), and the rest is
+-19.9 ppm. The table and rest parts take opposite signs at every corner: the
+code's own runs carry their own balance and drive errors, so the model on
+the table lies nearer the transistors than the model on those runs.
 
 The quad bench's 20 samples in the CI run on revision f99b05d gave a sigma of
 0.51 degree with a mean of -0.13 degree. The top level now places the amplitude
@@ -188,7 +222,10 @@ The project needs these tools on the machine:
 | `signoff` | The project's sign-off command. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is in signoff/pending. |
 | ngspice 45 | Every simulation, with the kit's OSDI models. |
 | IHP SG13G2 under `PDK_ROOT` | Device models (sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh, cap_cmim). |
-| tclsh 8.6 with tcllib | The command benches, the first-cut model, the layout's netlist merge and the project's own tests. |
+| tclsh 8.6 with tcllib | The command benches, the model's table, the layout's netlist merge and the project's own tests. |
+| OpenVAF | Compiles the Verilog-A model on each bench's table. |
+| Icarus Verilog (with libvvp) | Runs the trim logic under ngspice's d_cosim, and its reset test. |
+| Yosys | Synthesises the trim logic (`make logic`). |
 | Magic 8.3 | Draws the core from layout/tnull_core.tcl with the kit's device generators. |
 | KLayout's Python module (`$PYTHON_EXE`) | Adds the resistor layers that Magic leaves out of its GDS, and plots the layout. |
 | GNU make | The entry points below. |
@@ -202,6 +239,8 @@ already be installed.
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the whole oscillator from enable at the typical corner and prints its figures (`CORNER=slow` or `fast` for the others). |
+| `make model` | Compiles the Verilog-A model on the typical corner's table of the logic bench into build/model/tnull_osc.osdi. |
+| `make logic` | Runs the trim logic's reset test in Icarus and synthesises it in Yosys. |
 | `make layout` | Draws the core into build/layout/tnull_core.gds, extracts it with `signoff extract` and merges each device's parallel fingers into build/layout/tnull_core.spice, the netlist that every bench simulates. |
 | `make test` | Runs what CI runs: the project's own tests, the layout, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
 | `make plots` | Writes doc/tnull_core_layout.png from the drawn core. |
@@ -219,9 +258,11 @@ with the kit's resistor and MIM corners) and prints its number of time steps.
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | osc | deck | The whole oscillator at code 32 for 3 us from enable, with seeded tank noise, then 0.5 us from a forced wrong-mode state | freq_ghz, phase_deg (both runs), amp_i_mv, amp_q_mv, startup_ns, overshoot_pct, idd_ma, idle_ua, settle_pct, vtail_v, tail_vds_min_mv, tail_margin_mv |
-| trim | Tcl | Block runs of the tank, core and amplitude loop, the first-cut model, the production search on it, block runs at the searched code with the core's susceptance budget, the model's sweep, the whole oscillator at the searched code at 0, 27 and 70 C, and 0.5 us of it at the corner's temperature from the block runs' state with Q lagging I | drift_max_ppm, drift_min_ppm, model_error_ppm, model_drift_max_ppm, model_drift_min_ppm, code, susceptance_own_change_us, susceptance_own_curvature_us, vtail_sensitivity_ratio, wrong_mode_phase_deg, wrong_mode_steps, and for each point its frequency, settling residual, amplitude bound, plane error and tail margin |
-| push | Tcl | The same search at 27 C, then the whole oscillator at 1.14 and 1.26 V | push_ppm |
-| quad | Tcl | For each of 20 mismatch samples, the block runs and the search on that sample, then a short run of the whole oscillator | error_deg |
+| trim | Tcl | Block runs of the tank, core and amplitude loop at codes 0, 1, 2, 4, 8, 16, 32 and 63, the Verilog-A model on their table, the trim logic's search on it, block runs at the searched code with the core's susceptance budget, the model's slopes and sweep, the whole oscillator at the searched code at 0, 27 and 70 C, and 0.5 us of it at the corner's temperature from the block runs' state with Q lagging I | drift_max_ppm, drift_min_ppm, model_error_ppm and its parts (model_amplitude_ppm, model_table_ppm, model_settling_ppm, model_rest_ppm, model_parts_ppm), model_drift_max_ppm, model_drift_min_ppm, code, susceptance_own_change_us, susceptance_own_curvature_us, vtail_sensitivity_ratio, wrong_mode_phase_deg, wrong_mode_steps, and for each point its frequency, settling residual, amplitude bound, plane error and tail margin |
+| push | Tcl | Block runs at 27 and 37 C and the trim logic's search on the model, then the whole oscillator at 1.14 and 1.26 V | push_ppm |
+| quad | Tcl | For each of 20 mismatch samples, the block runs, the model on their table and the trim logic's search on it, then a short run of the whole oscillator | error_deg |
+| search | Tcl | Block runs at 27 and 37 C, the model on their table and the trim logic's search on it | code |
+| logic | Tcl, no corners | The trim logic's reset test in Icarus, and its search on the model of each corner's table in tests/cases/, against the code of smallest slope of a direct sweep | failures |
 | stage | deck | One core stage driven at 0.4 V differential peak, at the tail current that balances the tank's loss | kappa, b_ms, hd3_db, tail_ma |
 | aac | deck | The amplitude loop alone, loaded by the core and tanks, with stepped drive amplitudes | amp_balance_mv, vtail_balance_v, idle_ua, slew_v_per_us |
 | loop | Tcl | Block runs at code 32 and the corner's temperature, and the amplitude loop's gain built from them (see "Amplitude loop stability" in doc/) | crossover_mhz, phase_margin_deg, kappa, envelope_pole_mhz |
@@ -259,7 +300,9 @@ and from the transient, and fails unless they agree.
 |---|---|
 | circuits/ | One subcircuit a file, with the reason for each size beside the device. tnull_osc.sp is the top that the benches include. |
 | layout/ | tnull_core.tcl, the Magic script that draws the core, with resistor_layers.py and merge.tcl, the two steps after it, and wiring.tcl, which reports the merged netlist's wiring capacitance. |
+| model/ | tnull_osc.va, the Verilog-A model of the tanks and the core, with temperature as an input (see "Oscillator model and trim search" in doc/). |
+| logic/ | tnull_trim.sv, the trim logic, with its d_cosim wrapper and its reset test. |
 | benches/ | ngspice decks and the Tcl command benches, with their shared code in benches/lib/, and crossed.toml, the crossed corners that `make crossed` runs outside CI. |
 | signoff/ | The configurations of the whole oscillator (kind models) and of the drawn core (kind analog), the copies of the locked limits, and the pending list. |
 | tests/ | The project's own tests of its measurement, model and layout code, with inputs in tests/cases/, and the planted faults in tests/faults/. |
-| doc/ | The design review table, the amplitude loop's stability, the crossed corners, the layout plot with its generator, and a note for each design failure met. |
+| doc/ | The design review table, the oscillator model and trim search, the amplitude loop's stability, the crossed corners, the layout plot with its generator, and a note for each design failure met. |
