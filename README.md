@@ -38,11 +38,11 @@ The table gives each row of the specification with its worst value over the
 typical, slow and fast corners. The figures come from recorded runs of
 `signoff sim signoff/tnull_osc.toml BENCH --corner CORNER` on the second
 drawing of the core, one bench at one corner at a time; CI runs the same
-benches whole. The osc and quad figures come from runs on revisions 11bfc2b to
-a0cba27 (which change the benches' code but neither the circuits nor the drawn
-layout), whose search was a first-cut Tcl model; the trim, push, search and
-logic figures come from runs of the trim logic's search on the Verilog-A
-model, made with this revision's benches before it was committed. Every bench simulates the extracted core
+benches whole. The osc, push and quad figures come from runs on revisions
+11bfc2b to a0cba27 (which change the benches' code but neither the circuits
+nor the drawn layout), whose search was a first-cut Tcl model; the trim,
+search and logic figures come from runs of the trim logic's search on the
+Verilog-A model, made with this revision's benches before it was committed. Every bench simulates the extracted core
 (the drawn tnull_core with its wiring capacitance) with the schematic tanks,
 amplitude loop and bias; signoff's table calls that view "schematic", because
 those three cells are not drawn. A row that is not met is listed, with its
@@ -51,9 +51,9 @@ reason, in signoff/pending.
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
 | Drift from 0 to 70 C after trim | within ±200 ppm | -136.4 ppm at 70 C, code 52 (typ -57.9 and -73.7 at code 43, slow -17.1 and -71.3 at code 25, fast -123.8 at 0 C) | fast | extracted core | trim bench |
-| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 331.4 ppm (code 44) | typ | extracted core | push bench |
+| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 331.4 ppm (code 44 of the first-cut search; the logic's search gives code 43) | typ | extracted core | push bench |
 | Start-up to 90 % of the amplitude | under 2 us | 858 ns at fast (typ 670, slow 709) | | extracted core | osc bench |
-| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.71 degree over 20 samples, mean -0.12 degree, codes 42 to 46 (CI run on a0cba27) | typ | extracted core | quad bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.71 degree over 20 samples, mean -0.12 degree, codes 42 to 46 (CI run on a0cba27, first-cut search); samples 1 and 2 searched by the logic: +1.55 and -1.56 degrees at codes 43 and 45 | typ | extracted core | quad bench |
 | Differential amplitude, tank I | 340 to 460 mV | 375.9 mV at slow, 390.1 mV at fast (typ 384.3) | | extracted core | osc bench |
 | Differential amplitude, tank Q | 340 to 460 mV | 374.2 mV at slow, 388.3 mV at fast (typ 382.6) | | extracted core | osc bench |
 | Supply current at code 32 | under 6 mA | 2.39 mA | typ | extracted core | osc bench |
