@@ -25,12 +25,12 @@ set failures {}
 blocks::say "reset test: logic/reset_test.sv in Icarus"
 set vvp [file join $folder reset_test.vvp]
 if {[catch {exec iverilog -g2012 -o $vvp [file join $root logic reset_test.sv] [file join $root logic tnull_trim.sv] 2>@1} message]} {
-    lappend failures "reset test: Icarus did not compile it: $message"
+    report::fail "reset test: Icarus did not compile it: $message"
 } else {
     catch {exec vvp -n $vvp 2>@1} output
     puts $output
     if {![regexp {reset test: (\d+) failures} $output -> count]} {
-        lappend failures "reset test: no result line"
+        report::fail "reset test: no result line"
     } elseif {$count > 0} {
         lappend failures "reset test: $count failures"
     }
@@ -43,7 +43,7 @@ set decks {}
 foreach {name corner start} $cases {
     set table [file join $root tests cases model_table_$corner.vams]
     if {![file readable $table]} {
-        lappend failures "$name: no table $table"
+        report::missing "$name: no table $table"
         continue
     }
     if {[catch {
@@ -68,7 +68,7 @@ foreach {name corner start} $cases {
             [expr {$model::clock_hz / $gate_periods / $f32 * 1e6}] $count_start]
         dict set decks $name [dict create deck [model::search_deck $osdi $count_start search_$name] best $best slopes $slopes]
     } message]} {
-        lappend failures "$name: $message"
+        report::fail "$name: $message"
     }
 }
 set problems [blocks::run_each [lmap {name case} $decks {dict get $case deck}]]
@@ -79,11 +79,11 @@ set tolerance [expr {2 * $model::clock_hz / $gate_periods}]
 dict for {name case} $decks {
     set deck [dict get $case deck]
     if {[dict get $problems $deck] ne ""} {
-        lappend failures "$name: [dict get $problems $deck]"
+        report::fail "$name: [dict get $problems $deck]"
         continue
     }
     if {[catch {model::search_code $deck} code]} {
-        lappend failures "$name: $code"
+        report::fail "$name: $code"
         continue
     }
     set best [dict get $case best]
@@ -97,9 +97,10 @@ dict for {name case} $decks {
     }
 }
 
+# A case that returns another code is a failed case; a run that fails or
+# reads nothing stops the bench.
 foreach failure $failures {
-    blocks::say "FAIL: $failure"
+    blocks::say "failed case: $failure"
 }
 report::figure failures [llength $failures] %d
-report::figure steps $blocks::steps %d
-exit 0
+report::finish
