@@ -448,7 +448,7 @@ results name, and from `make layout` for the wiring.
        bench prints the code that the trim logic returns on the model, and
        two project rows judge it; the search bench's row judges the typical
        code.
-     - trim bench (recorded runs): 43, 25 and 52 (typ, slow, fast), a
+     - trim bench (CI run on 73acf9d): 43, 25 and 52 (typ, slow, fast), a
        spread of 27 codes; search bench at typ: 43.
    * - J3
      - A planted fault on a model figure reruns its row's bench at every
@@ -473,9 +473,9 @@ results name, and from `make layout` for the wiring.
        transistors.
      - trim bench at every corner: model_amplitude_ppm, model_table_ppm,
        model_settling_ppm, model_rest_ppm and their sum model_parts_ppm
-       beside model_error_ppm. Recorded runs (typ, slow, fast): errors 8.4,
-       6.2 and 5.8 ppm, parts adding to 40.8, 29.0 and 39.5 ppm, amplitude
-       parts 2.8, 1.8 and 12.6 ppm.
+       beside model_error_ppm. CI run on 73acf9d (typ, slow, fast): errors
+       4.9, 6.2 and 5.8 ppm, parts adding to 35.5, 29.0 and 39.5 ppm,
+       amplitude parts 2.8, 1.8 and 12.6 ppm.
    * - J7
      - 4,200 gate periods give 2.08 ppm a count at 2.29 GHz, and the final
        comparison can keep the farther of two codes.

@@ -85,8 +85,8 @@ solved exactly through the eight runs at each temperature, and linear between
 the temperatures of the runs. The bend carries what the balance under the loop
 adds with m (12 nS for each code squared in the coupling susceptance at the
 typical corner); each bit's weight carries its own wiring, which gives bit 0
-16 % more coupling for each unit than bit 5 there (search bench, recorded
-run). The balance of these runs is held to 5e-5 of the tank's loss, because a
+16 % more coupling for each unit than bit 5 there (search bench, CI run on
+73acf9d). The balance of these runs is held to 5e-5 of the tank's loss, because a
 bit's weight is the difference of two balanced runs: one count of a gate is
 about 0.2 uS of susceptance. `make model`
 compiles the model on the typical corner's table of the logic bench into

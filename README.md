@@ -38,11 +38,11 @@ The table gives each row of the specification with its worst value over the
 typical, slow and fast corners. The figures come from recorded runs of
 `signoff sim signoff/tnull_osc.toml BENCH --corner CORNER` on the second
 drawing of the core, one bench at one corner at a time; CI runs the same
-benches whole. The osc, push and quad figures come from runs on revisions
-11bfc2b to a0cba27 (which change the benches' code but neither the circuits
-nor the drawn layout), whose search was a first-cut Tcl model; the trim,
-search and logic figures come from runs of the trim logic's search on the
-Verilog-A model, made with this revision's benches before it was committed. Every bench simulates the extracted core
+benches whole. The osc figures come from runs on revisions 11bfc2b to a0cba27
+(which change the benches' code but neither the circuits nor the drawn
+layout); the trim, push, quad, search and logic figures come from the CI run
+on revision 73acf9d, whose benches take their code from the trim logic's
+search on the Verilog-A model. Every bench simulates the extracted core
 (the drawn tnull_core with its wiring capacitance) with the schematic tanks,
 amplitude loop and bias; signoff's table calls that view "schematic", because
 those three cells are not drawn. A row that is not met is listed, with its
@@ -50,18 +50,18 @@ reason, in signoff/pending.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
-| Drift from 0 to 70 C after trim | within ±200 ppm | -136.4 ppm at 70 C, code 52 (typ -57.9 and -73.7 at code 43, slow -17.1 and -71.3 at code 25, fast -123.8 at 0 C) | fast | extracted core | trim bench |
-| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 331.4 ppm (code 44 of the first-cut search; the logic's search gives code 43) | typ | extracted core | push bench |
+| Drift from 0 to 70 C after trim | within ±200 ppm | -136.4 ppm at 70 C, code 52 (typ -57.9 and -73.8 at code 43, slow -17.1 and -71.3 at code 25, fast -123.8 at 0 C) | fast | extracted core | trim bench |
+| Supply pushing, 1.14 to 1.26 V | under 400 ppm | 328.6 ppm (code 43) | typ | extracted core | push bench |
 | Start-up to 90 % of the amplitude | under 2 us | 858 ns at fast (typ 670, slow 709) | | extracted core | osc bench |
-| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.71 degree over 20 samples, mean -0.12 degree, codes 42 to 46 (CI run on a0cba27, first-cut search); samples 1 and 2 searched by the logic: +1.55 and -1.56 degrees at codes 43 and 45 | typ | extracted core | quad bench |
+| Quadrature error, sigma over mismatch | under 1.5 degrees | 0.709 degree over 20 samples, mean -0.11 degree, errors -1.56 to +1.55 degrees, codes 42 to 47 | typ | extracted core | quad bench |
 | Differential amplitude, tank I | 340 to 460 mV | 375.9 mV at slow, 390.1 mV at fast (typ 384.3) | | extracted core | osc bench |
 | Differential amplitude, tank Q | 340 to 460 mV | 374.2 mV at slow, 388.3 mV at fast (typ 382.6) | | extracted core | osc bench |
 | Supply current at code 32 | under 6 mA | 2.39 mA | typ | extracted core | osc bench |
 | Frequency at code 32 | 2.352 to 2.448 GHz | 2.3927 GHz | typ | extracted core | osc bench |
 | Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 89.46 degrees at fast, 90.64 at slow (typ 89.77 and 89.82) | | extracted core | osc bench |
 | Envelope overshoot after enable | under 20 % | 10.3 % at slow (typ 0.05, fast 0.09) | | extracted core | osc bench |
-| Model against transistors | under 80 ppm | 8.4 ppm at typ (slow 6.2, fast 5.8) | | Verilog-A model and extracted core | trim bench |
-| Drift on the model (stretch) | within ±120 ppm | -138.6 ppm at fast (not met; typ -65.4, slow -65.1) | | Verilog-A model | trim bench |
+| Model against transistors | under 80 ppm | 6.2 ppm at slow (typ 4.9, fast 5.8) | | Verilog-A model and extracted core | trim bench |
+| Drift on the model (stretch) | within ±120 ppm | -138.6 ppm at fast (not met; typ -71.2, slow -65.1) | | Verilog-A model | trim bench |
 | Logic bench | no failed case | 0 failed: reset test, and the search on the typical, slow and fast tables returned codes 43, 25 and 52, each the code of smallest slope | | trim logic and Verilog-A model | logic bench |
 | Flow slack and violations | | not built | | | |
 
@@ -82,7 +82,7 @@ only part the couplings by -1.81 degrees at code 44 (the ratio bench now runs
 at code 43, the typical corner's searched code).
 
 The whole oscillator's configuration carries two planted faults, each caught
-in a recorded run on a patched copy: the inductor's top-metal coefficient
+in a recorded run on a patched copy and in the CI run on 73acf9d: the inductor's top-metal coefficient
 typed as 3.8e-4 moves the search bench's typical code from 43 to 63, out of
 the row code_window_typ (36 to 47), and the trim logic's gate difference taken
 in 25 bits returns code 32 in the logic bench's two cases whose count wraps
@@ -96,8 +96,8 @@ which follows the core's conductance and is what trims the tank.
 |---|---|---|---|---|
 | Searched code (trim logic on the model) | 24 or more, at typ 36 to 47, at fast 56 or less | 43 | 25 | 52 |
 | Searched code of the first-cut Tcl search (CI run on c17ed5a) | | 44 | 25 | 52 |
-| Own susceptance change, 0 to 70 C | within ±40 uS | +14.5 uS | -28.3 uS | +33.7 uS |
-| Own susceptance curvature | under 2 uS | 0.64 uS | 1.53 uS | -1.17 uS |
+| Own susceptance change, 0 to 70 C | within ±40 uS | +14.3 uS | -28.3 uS | +33.7 uS |
+| Own susceptance curvature | under 2 uS | 0.86 uS | 1.53 uS | -1.17 uS |
 | Tail margin over saturation at 70 C | at least 50 mV | 302.4 mV | 61.6 mV | 481.2 mV |
 | Phase after a wrong-mode start at the searched code | 85 to 95 degrees | 89.97 degrees | 89.91 degrees | 89.97 degrees |
 
@@ -106,9 +106,9 @@ model. It agrees with the first-cut Tcl search at the slow and fast corners
 and lies one code below it at the typical one: the Tcl model read the core
 between codes 0, 32 and 63 and the searched code's own runs, where the table
 now takes each bit's own runs. The model's slope there is -1.2 counts of a
-4,400-period gate at code 43 and +2.2 at code 44 (search bench), and a
-model compiled on code 43's own block runs gives -5.7 (trim bench), so the
-two codes lie within the table's part of the model's error.
+4,400-period gate at code 43 and +2.2 at code 44, and a model compiled on
+code 43's own block runs gives +0.8 (trim bench), so the two codes lie within
+the table's part of the model's error.
 
 The model's error against the transistors comes in parts (trim bench; see
 "Oscillator model and trim search" in doc/):
@@ -116,11 +116,11 @@ The model's error against the transistors comes in parts (trim bench; see
 | Part, worst of 0 and 70 C | typ | slow | fast |
 |---|---|---|---|
 | Amplitude offset from the loop's plane (under 20 ppm) | 2.8 ppm | 1.8 ppm | 12.6 ppm |
-| Table's fit against the code's own runs | 20.8 ppm | 14.9 ppm | 5.2 ppm |
+| Table's fit against the code's own runs | 13.6 ppm | 14.9 ppm | 5.2 ppm |
 | Points' settling | 2.0 ppm | 2.0 ppm | 1.8 ppm |
-| Rest, model on the code's own runs against the transistors | 15.2 ppm | 10.8 ppm | 19.9 ppm |
-| Sum of the parts at the worse temperature (under 80 ppm) | 40.8 ppm | 29.0 ppm | 39.5 ppm |
-| Model's error | 8.4 ppm | 6.2 ppm | 5.8 ppm |
+| Rest, model on the code's own runs against the transistors | 19.2 ppm | 10.8 ppm | 19.9 ppm |
+| Sum of the parts at the worse temperature (under 80 ppm) | 35.5 ppm | 29.0 ppm | 39.5 ppm |
+| Model's error | 4.9 ppm | 6.2 ppm | 5.8 ppm |
 
 The fast corner's error of 48 and 55 ppm on the first drawing, of which the
 plane explained 4 and 22 ppm, is now 5.8 ppm: its amplitude part is 12.6 ppm
@@ -135,7 +135,9 @@ loop and bias before the tanks and the core (see "Quadrature samples that
 simulated the core at ground"), so each seed gives each device another number:
 the CI run on revision a0cba27 gave a sigma of 0.71 degree over the 20
 samples, with a mean of -0.12 degree, errors from -1.63 to +1.55 degrees and
-searched codes from 42 to 46. A recorded run of `make decomposition` (samples
+searched codes from 42 to 46. With each sample searched by the trim logic on
+its own model, the CI run on 73acf9d gave 0.709 degree, a mean of -0.11
+degree and codes from 42 to 47. A recorded run of `make decomposition` (samples
 1 to 10, 200 ns transients) gave:
 
 | Mismatch on | Mean | Sigma | Share of the whole run's variance |
