@@ -26,6 +26,9 @@ Fix so far
 - The logic bench runs its three cases side by side, and the search bench runs
   at the typical corner only.
 
-The searches' own cost is not cut yet. Slower clock edges took only a fifth
-of the steps off a clock-only deck, and a secant solve in place of bisection
-did not move the model's share.
+The model solves its frequency with eight secant steps instead of sixty
+halvings. A search ran at about 99 us a step with the halvings and 64 us with
+the secant steps, in recorded runs that also differed in the hold and in the
+number of threads, so that share is not measured alone.
+The co-simulation's own cost is not cut yet: clock edges of 5 and 12.5 ns
+took only 18 and 26 % of the steps off a clock-only deck.
