@@ -4,7 +4,7 @@ CONFIG := signoff/tnull_osc.toml
 CORNER ?= typ
 SIGNOFF ?= signoff
 
-.PHONY: sim test own signoff pending layout model logic plots stage aac loop halving crossed decomposition clean
+.PHONY: sim test own signoff pending layout model logic flow plots stage aac loop halving crossed decomposition clean
 
 # Run the whole oscillator at one corner
 sim: layout
@@ -45,9 +45,16 @@ logic:
 	yosys -q -p "read_slang logic/tnull_trim.sv; synth -top tnull_trim; check -assert; tee -o build/logic/synth_stat.txt stat"
 	grep -m1 "cells" build/logic/synth_stat.txt
 
-# Plot of the drawn core for the documentation (committed with its generator)
+# Trim logic through the stock OpenROAD flow at the slow and fast corners
+flow:
+	tclsh flow/flow.tcl build/flow
+
+# Datasheet plots: the layouts of the core and of the routed logic, and the
+# curves of a sign-off run (each committed with its generator)
 plots: build/layout/tnull_core.gds
 	$(PYTHON_EXE) doc/layout_png.py build/layout/tnull_core.gds doc/tnull_core_layout.png
+	$(PYTHON_EXE) doc/layout_png.py build/flow/results/ihp-sg13g2/tnull_trim/base/6_final.gds doc/tnull_trim_layout.png 800
+	tclsh doc/plots.tcl build/signoff/tnull_osc
 
 # Run what CI runs, and print the open items even when sign-off fails
 test: own layout

@@ -1,6 +1,7 @@
 # Trim and drift bench
 source [file join [file dirname [info script]] lib points.tcl]
 source [file join [file dirname [info script]] lib report.tcl]
+source [file join [file dirname [info script]] lib noise.tcl]
 
 set block_temperatures {0 27 37 70}
 set point_temperatures {0 27 70}
@@ -60,6 +61,12 @@ report::figure model_drift_max_ppm $high %.2f
 report::figure model_drift_min_ppm $low %.2f
 set model_changes [lmap t {0 70} {lindex $model_drift [lsearch -exact $sweep $t]}]
 set own_changes [model::drift $own $code {0 70}]
+
+# phase-noise estimate at the searched code's balance
+report::source "phase-noise estimate from .noise at the balance of the block runs ([blocks::core_view] core) at code $code and [blocks::setting temp] C"
+if {[catch {noise::estimate $params $code [blocks::setting temp]} message]} {
+    report::fail "phase-noise estimate: $message"
+}
 
 # transistor points at the searched code
 if {!$blocks::loop_ready} {

@@ -1,0 +1,6 @@
+# Global routing of the trim logic
+
+# Reserve 30 % of each layer's tracks for the detailed router
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
