@@ -411,6 +411,7 @@ results name, and from `make layout` for the wiring.
      - The halves couple with k = 0.7, each 1.47 nH, so that the differential
        mode sees 5 nH and Q = 10 and the common mode resonates near 5.7 GHz.
        The tank's block run measures both modes, and the model takes each.
+       The datasheet states the tank that its figures assume.
      - trim bench at typ on the first compact drawing: code 26 with the
        coupled and with uncoupled halves, so the coupling moved the null by
        less than a code. Frequency row: 2.3927 GHz at code 32 at typ (osc bench, recorded run).

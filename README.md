@@ -34,45 +34,47 @@ less from 0 to 70 C.
 
 ## Results
 
-The table gives each row of the specification with its worst value over the
-typical, slow and fast corners. The figures come from recorded runs of
-`signoff sim signoff/tnull_osc.toml BENCH --corner CORNER` on the second
-drawing of the core, one bench at one corner at a time; CI runs the same
-benches whole. The osc figures come from runs on revisions 11bfc2b to a0cba27
-(which change the benches' code but neither the circuits nor the drawn
-layout); the trim, push, quad, search and logic figures come from the CI run
-on revision 73acf9d, whose benches take their code from the trim logic's
-search on the Verilog-A model. Every bench simulates the extracted core
-(the drawn tnull_core with its wiring capacitance) with the schematic tanks,
-amplitude loop and bias; signoff's table calls that view "schematic", because
-those three cells are not drawn. A row that is not met is listed, with its
-reason, in signoff/pending.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row at each
+corner with its plots. The table below gives each row of the specification
+with its worst value over the typical, slow and fast corners. The figures come
+from the CI run of `signoff run` on revision 6fb0bee, whose benches take their
+code from the trim logic's search on the Verilog-A model, except the flow's,
+which come from recorded runs of `signoff sim signoff/tnull_osc.toml flow`.
+Every bench simulates the extracted core (the drawn tnull_core with its wiring
+capacitance) with the schematic tanks, amplitude loop and bias; signoff's
+table calls that view "schematic", because those three cells are not drawn. A
+row that is not met is listed, with its reason, in signoff/pending.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
 | Drift from 0 to 70 C after trim | within ±200 ppm | -136.4 ppm at 70 C, code 52 (typ -57.9 and -73.8 at code 43, slow -17.1 and -71.3 at code 25, fast -123.8 at 0 C) | fast | extracted core | trim bench |
 | Supply pushing, 1.14 to 1.26 V | under 400 ppm | 328.6 ppm (code 43) | typ | extracted core | push bench |
-| Start-up to 90 % of the amplitude | under 2 us | 858 ns at fast (typ 670, slow 709) | | extracted core | osc bench |
+| Start-up to 90 % of the amplitude | under 2 us | 865 ns at fast (typ 675, slow 712) | | extracted core | osc bench |
 | Quadrature error, sigma over mismatch | under 1.5 degrees | 0.709 degree over 20 samples, mean -0.11 degree, errors -1.56 to +1.55 degrees, codes 42 to 47 | typ | extracted core | quad bench |
-| Differential amplitude, tank I | 340 to 460 mV | 375.9 mV at slow, 390.1 mV at fast (typ 384.3) | | extracted core | osc bench |
-| Differential amplitude, tank Q | 340 to 460 mV | 374.2 mV at slow, 388.3 mV at fast (typ 382.6) | | extracted core | osc bench |
+| Differential amplitude, tank I | 340 to 460 mV | 375.8 mV at slow, 390.2 mV at fast (typ 384.3) | | extracted core | osc bench |
+| Differential amplitude, tank Q | 340 to 460 mV | 374.3 mV at slow, 388.3 mV at fast (typ 382.6) | | extracted core | osc bench |
 | Supply current at code 32 | under 6 mA | 2.39 mA | typ | extracted core | osc bench |
 | Frequency at code 32 | 2.352 to 2.448 GHz | 2.3927 GHz | typ | extracted core | osc bench |
-| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 89.46 degrees at fast, 90.64 at slow (typ 89.77 and 89.82) | | extracted core | osc bench |
-| Envelope overshoot after enable | under 20 % | 10.3 % at slow (typ 0.05, fast 0.09) | | extracted core | osc bench |
+| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 89.37 degrees at fast, 90.01 at slow (typ 89.77 and 89.82) | | extracted core | osc bench |
+| Envelope overshoot after enable | under 20 % | 10.2 % at slow (typ 0.04, fast 0.09) | | extracted core | osc bench |
 | Model against transistors | under 80 ppm | 6.2 ppm at slow (typ 4.9, fast 5.8) | | Verilog-A model and extracted core | trim bench |
 | Drift on the model (stretch) | within ±120 ppm | -138.6 ppm at fast (not met; typ -71.2, slow -65.1) | | Verilog-A model | trim bench |
 | Logic bench | no failed case | 0 failed: reset test, and the search on the typical, slow and fast tables returned codes 43, 25 and 52, each the code of smallest slope | | trim logic and Verilog-A model | logic bench |
-| Flow slack and violations | | not built | | | |
+| Setup slack of the trim logic, 5 % derate | 0 ns or more | 28.54 ns at the slow library (fast 32.22) | | routed logic | flow bench |
+| Hold slack of the trim logic, 5 % derate | 0 ns or more | 0.130 ns at the fast library (slow 0.379) | | routed logic | flow bench |
+| Routing and antenna violations of the trim logic | none | 0 | | routed logic | flow bench |
+| Phase noise at 1 MHz offset (stretch, estimate) | | -112.8 dBc/Hz at fast (typ -114.4, slow -115.6); at 100 kHz -92.8 (typ -94.4, slow -95.6) | | extracted core, .noise at the searched code's balance | noise part of the trim bench on the CI run's block runs |
 
 The drawn core's own configuration, `signoff run signoff/tnull_core.toml`,
-judges DRC, LVS and extraction and the rows of the ratio bench:
+judges DRC, LVS and extraction and the rows of the ratio bench (CI run on
+6fb0bee, with the coupling's balance at code 43, the typical corner's searched
+code):
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | Coupling ratio m at code 63 (locked) | 0.38 to 0.42 | 0.399 | 0.399 | 0.400 |
-| I against Q coupling gain, code 63 and code 44 | within ±0.5 % | -0.05 and -0.05 % | -0.05 and -0.05 % | -0.04 and -0.05 % |
-| I against Q coupling phase, code 63 and code 44 | within ±0.5 degree | -0.15 and -0.15 degree | -0.16 and -0.16 degree | -0.14 and -0.14 degree |
+| I against Q coupling gain, code 63 and code 43 | within ±0.5 % | -0.05 and -0.05 % | -0.05 and -0.05 % | -0.04 and -0.05 % |
+| I against Q coupling phase, code 63 and code 43 | within ±0.5 degree | -0.15 and -0.15 degree | -0.16 and -0.16 degree | -0.14 and -0.14 degree |
 | Coupling lag at code 63 | 3 to 10 degrees | 7.1 degrees | 8.0 degrees | 5.6 degrees |
 
 Both planted faults of the core are caught in recorded runs of the ratio bench
@@ -227,7 +229,9 @@ The project needs these tools on the machine:
 | tclsh 8.6 with tcllib | The command benches, the model's table, the layout's netlist merge and the project's own tests. |
 | OpenVAF | Compiles the Verilog-A model on each bench's table. |
 | Icarus Verilog (with libvvp) | Runs the trim logic under ngspice's d_cosim, and its reset test. |
-| Yosys | Synthesises the trim logic (`make logic`). |
+| Yosys | Synthesises the trim logic (`make logic`, and in the flow). |
+| OpenROAD-flow-scripts under `FLOW_HOME`, with OpenROAD | Places and routes the trim logic on the kit's cells, and times it at the slow and fast corners (flow bench). |
+| ImageMagick 7 (`magick`) | Draws the datasheet's curve plots (`make plots`). |
 | Magic 8.3 | Draws the core from layout/tnull_core.tcl with the kit's device generators. |
 | KLayout's Python module (`$PYTHON_EXE`) | Adds the resistor layers that Magic leaves out of its GDS, and plots the layout. |
 | GNU make | The entry points below. |
@@ -245,7 +249,8 @@ already be installed.
 | `make logic` | Runs the trim logic's reset test in Icarus and synthesises it in Yosys. |
 | `make layout` | Draws the core into build/layout/tnull_core.gds, extracts it with `signoff extract` and merges each device's parallel fingers into build/layout/tnull_core.spice, the netlist that every bench simulates. |
 | `make test` | Runs what CI runs: the project's own tests, the layout, then `signoff run` on every configuration in signoff/, then prints signoff/pending. |
-| `make plots` | Writes doc/tnull_core_layout.png from the drawn core. |
+| `make flow` | Runs the trim logic through the stock OpenROAD flow into build/flow and prints its slack at the slow and fast corners and its violations, as the flow bench does. |
+| `make plots` | Writes the layout plots of the core and of the routed logic (after `make layout` and `make flow`) and the datasheet's curve plots from a sign-off run in build/signoff/tnull_osc. |
 | `make stage`, `make aac`, `make loop` | Run the block benches of one core stage, of the amplitude loop's balance and of the loop's stability at every corner. |
 | `make -j 5 crossed` | Runs the trim, osc, loop, aac and stage benches at each crossed corner: the searched code and the wrong-mode start at it, both starts of the whole oscillator at code 32, and the blocks (see "Crossed corners" in doc/). |
 | `make halving` | Runs the trim bench at the typical corner with the transistor points' step halved to 2.5 ps. |
@@ -260,7 +265,7 @@ with the kit's resistor and MIM corners) and prints its number of time steps.
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | osc | deck | The whole oscillator at code 32 for 3 us from enable, with seeded tank noise, then 0.5 us from a forced wrong-mode state | freq_ghz, phase_deg (both runs), amp_i_mv, amp_q_mv, startup_ns, overshoot_pct, idd_ma, idle_ua, settle_pct, vtail_v, tail_vds_min_mv, tail_margin_mv |
-| trim | Tcl | Block runs of the tank, core and amplitude loop at codes 0, 1, 2, 4, 8, 16, 32 and 63, the Verilog-A model on their table, the trim logic's search on it, block runs at the searched code with the core's susceptance budget, the model's slopes and sweep, the whole oscillator at the searched code at 0, 27 and 70 C, and 0.5 us of it at the corner's temperature from the block runs' state with Q lagging I | drift_max_ppm, drift_min_ppm, model_error_ppm and its parts (model_amplitude_ppm, model_table_ppm, model_settling_ppm, model_rest_ppm, model_parts_ppm), model_drift_max_ppm, model_drift_min_ppm, code, susceptance_own_change_us, susceptance_own_curvature_us, vtail_sensitivity_ratio, wrong_mode_phase_deg, wrong_mode_steps, and for each point its frequency, settling residual, amplitude bound, plane error and tail margin |
+| trim | Tcl | Block runs of the tank, core and amplitude loop at codes 0, 1, 2, 4, 8, 16, 32 and 63, the Verilog-A model on their table, the trim logic's search on it, block runs at the searched code with the core's susceptance budget, the model's slopes and sweep, the phase-noise estimate from .noise at the searched code's balance at the corner's temperature, the whole oscillator at the searched code at 0, 27 and 70 C, and 0.5 us of it at the corner's temperature from the block runs' state with Q lagging I | drift_max_ppm, drift_min_ppm, model_error_ppm and its parts (model_amplitude_ppm, model_table_ppm, model_settling_ppm, model_rest_ppm, model_parts_ppm), model_drift_max_ppm, model_drift_min_ppm, phase_noise_100k_dbc, phase_noise_1m_dbc (with noise_tank_pa, noise_total_pa, noise_factor, tank_q), code, susceptance_own_change_us, susceptance_own_curvature_us, vtail_sensitivity_ratio, wrong_mode_phase_deg, wrong_mode_steps, and for each point its frequency, settling residual, amplitude bound, plane error and tail margin |
 | push | Tcl | Block runs at 27 and 37 C and the trim logic's search on the model, then the whole oscillator at 1.14 and 1.26 V | push_ppm |
 | quad | Tcl | For each of 20 mismatch samples, the block runs, the model on their table and the trim logic's search on it, then a short run of the whole oscillator | error_deg |
 | search | Tcl | Block runs at 27 and 37 C, the model on their table and the trim logic's search on it | code |
@@ -268,6 +273,7 @@ with the kit's resistor and MIM corners) and prints its number of time steps.
 | stage | deck | One core stage driven at 0.4 V differential peak, at the tail current that balances the tank's loss | kappa, b_ms, hd3_db, tail_ma |
 | aac | deck | The amplitude loop alone, loaded by the core and tanks, with stepped drive amplitudes | amp_balance_mv, vtail_balance_v, idle_ua, slew_v_per_us |
 | loop | Tcl | Block runs at code 32 and the corner's temperature, and the amplitude loop's gain built from them (see "Amplitude loop stability" in doc/) | crossover_mhz, phase_margin_deg, kappa, envelope_pole_mhz |
+| flow | Tcl, no corners | The trim logic through the stock OpenROAD flow, then OpenSTA on the routed block with the slow and then the fast Liberty and a 5 % derate | setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns, hold_slack_fast_ns, violations |
 | step | deck | The core's tank nodes driven at 0.4 V in quadrature, the coupling current at codes 0, 31, 32 and 63 | step_lsb |
 | ratio | deck (core configuration) | The extracted core's tank nodes driven at 0.4 V in quadrature through 50 ohm, vtail from a bench bias, at codes 0, 63 and the typical corner's searched code | m_full, iq_gain_full_pct, iq_phase_full_deg, iq_gain_code_pct, iq_phase_code_deg, lag_full_deg, lag_code_deg |
 
@@ -304,7 +310,8 @@ and from the transient, and fails unless they agree.
 | layout/ | tnull_core.tcl, the Magic script that draws the core, with resistor_layers.py and merge.tcl, the two steps after it, and wiring.tcl, which reports the merged netlist's wiring capacitance. |
 | model/ | tnull_osc.va, the Verilog-A model of the tanks and the core, with temperature as an input (see "Oscillator model and trim search" in doc/). |
 | logic/ | tnull_trim.sv, the trim logic, with its d_cosim wrapper and its reset test. |
+| flow/ | The stock OpenROAD flow's configuration of tnull_trim, its constraints, and flow.tcl, the flow bench. |
 | benches/ | ngspice decks and the Tcl command benches, with their shared code in benches/lib/, and crossed.toml, the crossed corners that `make crossed` runs outside CI. |
 | signoff/ | The configurations of the whole oscillator (kind models) and of the drawn core (kind analog), the copies of the locked limits, and the pending list. |
 | tests/ | The project's own tests of its measurement, model and layout code, with inputs in tests/cases/, and the planted faults in tests/faults/. |
-| doc/ | The design review table, the oscillator model and trim search, the amplitude loop's stability, the crossed corners, the layout plot with its generator, and a note for each design failure met. |
+| doc/ | The datasheet with its plots and their generators, the design review table, the oscillator model and trim search, the amplitude loop's stability, the crossed corners, and a note for each design failure met. |
