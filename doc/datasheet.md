@@ -23,9 +23,9 @@ loads.
 |---|---|---|
 | vdd | supply | 1.2 V supply, also the inductors' centre taps |
 | vss | supply | ground |
-| en | input | enable, active high; with en low the bias, the loop and the tails are off |
+| en | input | enable, active high (with en low the bias, the loop and the tails are off) |
 | ibias | input | 10 uA bias current into the macro |
-| b5..b0 | input | trim code, b5 the most significant bit; code 32 is mid-scale |
+| b5..b0 | input | trim code, b5 the most significant bit (code 32 is mid-scale) |
 | ip, in | output | tank I, differential, at vdd on average |
 | qp, qn | output | tank Q, which leads tank I by 90 degrees |
 
@@ -37,9 +37,9 @@ macro:
 | clk | input | 20 MHz trim clock |
 | rst_n | input | asynchronous reset, active low |
 | start | input | starts a search when the logic is idle |
-| count[23:0] | input | the oscillator's cycle count, held by the divider's prescaler and counter on each sample request |
+| count[23:0] | input | the oscillator's cycle count, held on each sample request by the output divider's prescaler and counter (not built yet, so the benches take it from the model) |
 | sample | output | requests a held count (two clock periods high) |
-| heat | output | heats the tanks by 10 K while high |
+| heat | output | asks for the tanks to be heated by 10 K while high (the benches drive a thermal model of 10 us from it) |
 | code[5:0] | output | trim code, drives b5..b0 |
 | done | output | set when the search has returned a code |
 
@@ -51,7 +51,7 @@ macro:
 | Temperature | 0 to 70 C |
 | Bias current ibias | 10 uA |
 | Trim clock | 20 MHz |
-| Load on ip, in, qp, qn | the tanks' own 1.60 pF MIMs; the figures include 20 fF of wiring on each node and the amplitude detector's inputs |
+| Load on ip, in, qp, qn | the tanks' own 1.60 pF MIMs, with 20 fF of wiring on each node and the amplitude detector's inputs in the figures |
 
 The figures are given at three corners. Typical is tt at 1.2 V and 27 C, slow
 is ss at 1.14 V and 0 C with resistors and MIMs at their worst case, and fast
@@ -87,13 +87,14 @@ bench and corner.
 | Hold slack of the trim logic, 5 % derate | 0 ns or more | | 0.379 ns | 0.130 ns | routed logic | flow bench |
 | Routing and antenna violations of the trim logic | none | 0 | | | routed logic | flow bench |
 
-The frequency row applies at the typical corner, and the supply current,
-pushing and quadrature rows at the typical corner only, as the specification
-states them. The flow's slow and fast figures use the kit's slow (1.08 V,
-125 C) and fast (1.32 V, -40 C) cell libraries, which lie beyond the macro's
-own corners. The flow figures come from recorded runs of
-`signoff sim signoff/tnull_osc.toml flow` on the constraints described under
-"Trim logic".
+The frequency, supply current, pushing and quadrature rows are judged at the
+typical corner only, as the specification states them. The slow and fast
+frequencies are given for reference. The flow's slow and fast figures use the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, which lie
+beyond the macro's own corners. They come from recorded runs of
+`signoff sim signoff/tnull_osc.toml flow` with the flow configuration of
+revision 4930a85, which gave the same figures in four runs, on the constraints
+described under "Trim logic".
 
 The project adds these rows:
 
