@@ -1,5 +1,6 @@
 # Quadrature error by mismatch group
 package require csv
+source [file join [file dirname [info script]] lib measure.tcl]
 
 # read the arguments
 if {$argc < 3 || ![string is integer -strict [lindex $argv 1]] || [lindex $argv 1] < 2} {
@@ -65,29 +66,18 @@ proc run_errors {folder run samples} {
     if {![finite $judged]} {
         fail "$run: values.csv holds no sigma of $samples samples for the quadrature row"
     }
-    set own [lindex [statistics $errors] 1]
+    set own [lindex [measure::statistics $errors] 1]
     if {abs($own - $judged) > 1e-6 * abs($judged)} {
         fail "$run: sigma $own from the logs against $judged in values.csv"
     }
     return $errors
 }
 
-# Mean and sample standard deviation
-proc statistics {values} {
-    set n [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($n - 1))}]]
-}
-
 # read every run
 set table {}
 foreach run [concat whole $groups] {
     puts "decomposition: reading $run"
-    dict set table $run [statistics [run_errors $folder $run $samples]]
+    dict set table $run [measure::statistics [run_errors $folder $run $samples]]
 }
 
 # print each group against the whole run

@@ -1,6 +1,7 @@
 # Datasheet plots of a sign-off run
 
 package require csv
+source [file join [file dirname [info script]] .. benches lib measure.tcl]
 
 set generator doc/plots.tcl
 set folder [expr {$argc ? [lindex $argv 0] : "build/signoff/tnull_osc"}]
@@ -62,16 +63,6 @@ proc table_row {row} {
         fail "$table_path: no row $row"
     }
     return $values
-}
-
-proc mean_sigma {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
 }
 
 # Map a point of the data to the image
@@ -320,7 +311,7 @@ for {set sample 1} {$sample <= $count} {incr sample} {
     set path [file join $folder spec quad typ_sample_$sample command.log]
     lappend errors [printed [read_text $path] error_deg $path]
 }
-lassign [mean_sigma $errors] mean sigma
+lassign [measure::statistics $errors] mean sigma
 if {abs($sigma - [lindex $sigma_row 1]) > 1e-6} {
     fail "sigma of the samples' error_deg [format %.4f $sigma] deg, against [lindex $sigma_row 1] deg in values.csv"
 }

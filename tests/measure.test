@@ -195,4 +195,8 @@ test counter-2 {gate count without a wrap} -body {
     measure::gate_count [measure::counter 1000.7] [measure::counter 505000.2]
 } -result 504000
 
+test statistics-1 {mean and sample standard deviation} -body {
+    lmap value [measure::statistics {1.0 2.0 3.0 4.0}] {format %.6f $value}
+} -result {2.500000 1.290994}
+
 cleanupTests

@@ -7,6 +7,17 @@ namespace eval measure {
     variable counter_modulus [expr {1 << 24}]
 }
 
+# Mean and sample standard deviation
+proc measure::statistics {values} {
+    set n [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($n - 1))}]]
+}
+
 # Inverse of a complex number held as {re im}
 proc measure::inverse {a} {
     lassign $a re im
