@@ -1,6 +1,5 @@
 # Quadrature error by mismatch group
-package require csv
-source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib records.tcl]
 
 # read the arguments
 if {$argc < 3 || ![string is integer -strict [lindex $argv 1]] || [lindex $argv 1] < 2} {
@@ -15,69 +14,14 @@ proc fail {message} {
     exit 1
 }
 
-proc finite {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
-}
-
-# Error of each sample of one run
-# Every sample must have finished its bench and printed one error_deg, and
-# their sigma must be the one that signoff judged.
-proc run_errors {folder run samples} {
-    set errors {}
-    for {set sample 1} {$sample <= $samples} {incr sample} {
-        set logs [glob -nocomplain -directory [file join $folder $run spec quad] -type d *_sample_$sample]
-        if {[llength $logs] != 1} {
-            fail "$run: [llength $logs] folders of sample $sample"
-        }
-        set path [file join [lindex $logs 0] command.log]
-        if {![file readable $path]} {
-            fail "$run: sample $sample has no log"
-        }
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-        if {[regexp -line {^quad: bench failed: (.*)$} $text -> reason]} {
-            fail "$run: sample $sample failed: $reason"
-        }
-        if {![regexp -line {^steps = \d+$} $text]} {
-            fail "$run: sample $sample did not finish"
-        }
-        set found [regexp -all -inline -line {^error_deg = (\S+)$} $text]
-        if {[llength $found] != 2 || ![finite [lindex $found 1]]} {
-            fail "$run: sample $sample printed no single finite error_deg"
-        }
-        lappend errors [lindex $found 1]
-    }
-
-    # compare with signoff's sigma
-    set path [file join $folder $run spec values.csv]
-    if {![file readable $path]} {
-        fail "$run: no values.csv"
-    }
-    set handle [open $path r]
-    set judged ""
-    while {[gets $handle line] >= 0} {
-        lassign [csv::split $line] row where value
-        if {$row eq "quadrature" && [string match "*sigma of $samples samples" $where]} {
-            set judged $value
-        }
-    }
-    close $handle
-    if {![finite $judged]} {
-        fail "$run: values.csv holds no sigma of $samples samples for the quadrature row"
-    }
-    set own [lindex [measure::statistics $errors] 1]
-    if {abs($own - $judged) > 1e-6 * abs($judged)} {
-        fail "$run: sigma $own from the logs against $judged in values.csv"
-    }
-    return $errors
-}
-
 # read every run
 set table {}
 foreach run [concat whole $groups] {
     puts "decomposition: reading $run"
-    dict set table $run [measure::statistics [run_errors $folder $run $samples]]
+    if {[catch {records::quad_errors [file join $folder $run spec] $samples} errors]} {
+        fail "$run: $errors"
+    }
+    dict set table $run [measure::statistics $errors]
 }
 
 # print each group against the whole run

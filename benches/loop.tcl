@@ -42,20 +42,12 @@ set kappa [expr {1.0 - log($first_more / $first_base) / log([dict get $more ampl
 # capacitance on vtail
 # The core, loop and bias sit at their DC state with the tank nodes at the
 # supply, and a small signal on vtail at 1 MHz reads the gate capacitance.
-set lines [blocks::prefix "vtail capacitance" $supply]
-lappend lines "vvdd vdd 0 {supply}" "vvss vss 0 0" "ven en 0 {supply}" \
-    "vip ip 0 {supply}" "vin in 0 {supply}" "vqp qp 0 {supply}" "vqn qn 0 {supply}" \
-    "vtl vtail 0 dc $vtail ac 1" "iib vdd ibias $blocks::ibias"
-lappend lines {*}[blocks::bit_sources $code]
-lappend lines {*}[blocks::instances {xcore top xaac top xbias top}] {*}[blocks::top_loads] \
-    ".control" "set num_threads=1" "option temp=$room" "ac lin 1 1e6 1e6" \
+set lines [blocks::held_lines "vtail capacitance" $supply "dc $vtail ac 1" $code {xcore top xaac top xbias top}]
+lappend lines ".control" "set num_threads=1" "option temp=$room" "ac lin 1 1e6 1e6" \
     "let c_vtail = -imag(i(vtl)) / (2 * pi * 1e6)" "echo c_vtail = \$&c_vtail" "echo run_complete" ".endc"
 set deck [blocks::write_deck [blocks::path vtail_capacitance.sp] $lines]
 blocks::in_folder {blocks::run [list $deck]}
-set handle [open [blocks::path vtail_capacitance.log] r]
-set found [regexp {c_vtail = (\S+)} [read $handle] -> c_vtail]
-close $handle
-if {!$found || ![measure::finite $c_vtail] || $c_vtail <= 0} {
+if {[catch {dict get [blocks::echoed [blocks::path vtail_capacitance.log] c_vtail] c_vtail} c_vtail] || $c_vtail <= 0} {
     report::fail "no capacitance on vtail in the small-signal run"
     report::finish
 }

@@ -44,7 +44,6 @@ report::core_table $params
 # production search of the trim logic on the model
 lassign [report::searched_code $params "trim logic (tnull_trim in Icarus) searching the Verilog-A model on the table of the block runs above"] \
     osdi code
-blocks::say "searched code $code at the [blocks::setting corner] corner, against a window of 24 or more at every corner, 36 to 47 at the typical one and 56 or less at the fast one"
 
 # block runs at the searched code
 # The points below start from the searched code's own runs, and a model

@@ -485,6 +485,34 @@ proc blocks::model_entry {core vtail slope drive c_devices} {
         capacitance $c_devices coupling [expr {[dict get $core b] - $omega * $c_devices}]]]
 }
 
+# Deck head with every cell held at its DC state
+# The four tank nodes sit at the supply on sources and vtail on its own
+# source, so a small-signal run sees the cells at the balance's bias.
+proc blocks::held_lines {title supply vtail_source code live} {
+    variable ibias
+    set lines [prefix $title $supply]
+    lappend lines "vvdd vdd 0 {supply}" "vvss vss 0 0" "ven en 0 {supply}" \
+        "vip ip 0 {supply}" "vin in 0 {supply}" "vqp qp 0 {supply}" "vqn qn 0 {supply}" \
+        "vtl vtail 0 $vtail_source" "iib vdd ibias $ibias"
+    lappend lines {*}[bit_sources $code] {*}[instances $live] {*}[top_loads]
+    return $lines
+}
+
+# Values that a run echoed as "name = value"
+proc blocks::echoed {log names} {
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach name $names {
+        if {![regexp "(?n)^$name = (\\S+)" $text -> value] || ![measure::finite $value]} {
+            error "no $name in [file tail $log]"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
 # Driven block run deck
 # The four tank nodes follow sources in quadrature (Q leads I by 90 degrees)
 # around the supply, and vtail is held by a source. The core deck carries the

@@ -5,21 +5,6 @@ namespace eval noise {
     variable resistor_tolerance 0.05
 }
 
-# Read "name = value" lines that a run echoed
-proc noise::read_values {log names} {
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    set result {}
-    foreach name $names {
-        if {![regexp "(?n)^$name = (\\S+)" $text -> value] || ![measure::finite $value]} {
-            error "no $name in [file tail $log]"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
 # Check the kit's resistors in .noise
 # rhigh and rppd are Verilog-A devices, so their thermal noise is checked
 # against 4kTR from their own DC resistance before the estimate relies on
@@ -50,7 +35,7 @@ proc noise::resistor_check {temperature} {
 
     set kt4 [expr {4 * $boltzmann * ($temperature + 273.15)}]
     foreach {device size} $devices {
-        set values [read_values [blocks::path resistor_noise.log] [list r_$device vn_$device]]
+        set values [blocks::echoed [blocks::path resistor_noise.log] [list r_$device vn_$device]]
         set r [dict get $values r_$device]
         set ratio [expr {[dict get $values vn_$device] ** 2 / ($kt4 * $r)}]
         blocks::say [format "%s (%s): %.0f ohm, .noise gives %.3f times 4kTR at 1 MHz" $device $size $r $ratio]
@@ -67,20 +52,8 @@ proc noise::resistor_check {temperature} {
 # across the differential port. The loop's own noise on vtail is left out
 # with the held vtail.
 proc noise::tank_current {name live code temperature frequency vtail} {
-    set supply [blocks::setting vdd]
-    set lines [blocks::prefix "noise current at the tank nodes, $name" $supply]
+    set lines [blocks::held_lines "noise current at the tank nodes, $name" [blocks::setting vdd] $vtail $code $live]
     lappend lines \
-        "vvdd vdd 0 {supply}" \
-        "vvss vss 0 0" \
-        "ven en 0 {supply}" \
-        "vip ip 0 {supply}" \
-        "vin in 0 {supply}" \
-        "vqp qp 0 {supply}" \
-        "vqn qn 0 {supply}" \
-        "vtl vtail 0 $vtail" \
-        "iib vdd ibias $blocks::ibias"
-    lappend lines {*}[blocks::bit_sources $code]
-    lappend lines {*}[blocks::instances $live] {*}[blocks::top_loads] \
         "hhalf half 0 vip 0.5" \
         "hdiff diff half vin -0.5" \
         "vref nref 0 dc 0 ac 1" \
@@ -92,7 +65,7 @@ proc noise::tank_current {name live code temperature frequency vtail} {
         "echo run_complete" ".endc"
     set deck [blocks::write_deck [blocks::path noise_$name.sp] $lines]
     blocks::in_folder {blocks::run [list $deck]}
-    return [expr {[dict get [read_values [blocks::path noise_$name.log] density] density] ** 2}]
+    return [expr {[dict get [blocks::echoed [blocks::path noise_$name.log] density] density] ** 2}]
 }
 
 # Tank's phase-noise relation, in dBc/Hz

@@ -81,6 +81,8 @@ proc report::searched_code {params description} {
         report::finish
     }
     report::figure code $code %d
+    blocks::say "searched code $code at the [blocks::setting corner] corner, against a window of 24 or more at every corner,\
+        36 to 47 at the typical one and 56 or less at the fast one"
     return [list $osdi $code]
 }
 
