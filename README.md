@@ -40,6 +40,8 @@ with its worst value over the typical, slow and fast corners. The figures come
 from the CI run of `signoff run` on revision 6fb0bee, whose benches take their
 code from the trim logic's search on the Verilog-A model, except the flow's,
 which come from recorded runs of `signoff sim signoff/tnull_osc.toml flow`.
+The CI run on revision 9a6b286 printed the same value for every row, the flow's
+and the phase-noise estimate's included.
 Every bench simulates the extracted core (the drawn tnull_core with its wiring
 capacitance) with the schematic tanks, amplitude loop and bias; signoff's
 table calls that view "schematic", because those three cells are not drawn. A
@@ -313,5 +315,5 @@ and from the transient, and fails unless they agree.
 | flow/ | The stock OpenROAD flow's configuration of tnull_trim, its constraints, and flow.tcl, the flow bench. |
 | benches/ | ngspice decks and the Tcl command benches, with their shared code in benches/lib/, and crossed.toml, the crossed corners that `make crossed` runs outside CI. |
 | signoff/ | The configurations of the whole oscillator (kind models) and of the drawn core (kind analog), the copies of the locked limits, and the pending list. |
-| tests/ | The project's own tests of its measurement, model and layout code, with inputs in tests/cases/, and the planted faults in tests/faults/. |
+| tests/ | The project's own tests of its measurement, model, phase-noise, record-reading and layout code, with inputs in tests/cases/, and the planted faults in tests/faults/. |
 | doc/ | The datasheet with its plots and their generators, the design review table, the oscillator model and trim search, the amplitude loop's stability, the crossed corners, and a note for each design failure met. |

@@ -61,7 +61,8 @@ is ff at 1.26 V and 70 C with resistors and MIMs at their best case.
 
 Every figure comes from the CI run of `signoff run` on revision 6fb0bee (the
 clean-clone run of `.ci/run` on 21 December 2026), except where the Run column
-names another run. View names what was simulated: "extracted core" is the
+names another run. The CI run on revision 9a6b286 printed the same value for
+every row, the flow and phase-noise rows included. View names what was simulated: "extracted core" is the
 drawn core's extracted netlist with the schematic tanks, loop and bias, and
 "model" is the Verilog-A model of the oscillator on the block runs of the same
 bench and corner.
