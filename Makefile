@@ -4,7 +4,7 @@ CONFIG := signoff/tnull_osc.toml
 CORNER ?= typ
 SIGNOFF ?= signoff
 
-.PHONY: sim test own signoff pending layout model logic flow plots stage aac loop halving crossed decomposition clean
+.PHONY: sim test own signoff pending layout model logic flow plots stage aac loop halving kickback crossed decomposition clean
 
 # Run the whole oscillator at one corner
 sim: layout
@@ -85,6 +85,12 @@ stage aac loop: layout
 halving: layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner typ --at step=2.5e-12 --out build/halving
 
+# Frequency of the oscillator with the divider's load model against the whole
+# divider, at the typical corner's searched code
+KICKBACK_CODE ?= 43
+kickback: layout
+	$(SIGNOFF) sim $(CONFIG) kickback --corner typ --at code=$(KICKBACK_CODE) --out build/kickback
+
 # Quadrature error with mismatch on one group of devices at a time, and on all
 # of them, over the same seeds at the typical corner
 # A group's run that misses the quadrature row still has its figures, so the
@@ -110,9 +116,9 @@ decomposition-%: layout
 # crossed runs the crossings side by side.
 CROSSED := benches/crossed.toml
 CROSSINGS := slow_hot fast_cold fast_low passive_wcs passive_bcs
-crossing_slow_hot := --corner slow --at vdd=1.14 --at temp=70
+crossing_slow_hot := --corner slow --at temp=70
 crossing_fast_cold := --corner fast --at temp=0
-crossing_fast_low := --corner fast --at vdd=1.14
+crossing_fast_low := --corner fast --at vdd=1.14 --at vdd_div=1.14
 crossing_passive_wcs := --corner passive_wcs
 crossing_passive_bcs := --corner passive_bcs
 crossed: $(foreach crossing,$(CROSSINGS),crossed-$(crossing))

@@ -71,7 +71,7 @@ foreach {name corner start} $cases {
         report::fail "$name: $message"
     }
 }
-set problems [blocks::run_each [lmap {name case} $decks {dict get $case deck}]]
+set problems [jobs::run_each [lmap {name case} $decks {dict get $case deck}]]
 
 # A neighbour of the best code passes when its slope is within two counts of
 # a 4,400-period gate of the best one, as a count on each gate allows.

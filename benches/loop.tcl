@@ -32,7 +32,7 @@ foreach {tag a} [list base $amplitude more [expr {1.05 * $amplitude}]] {
     lappend decks [blocks::drive_deck "kappa_$tag" core [dict create supply $supply temperature $room \
         code $code frequency $frequency amplitude $a vtail $vtail]]
 }
-blocks::in_folder {blocks::run $decks}
+blocks::in_folder {jobs::run $decks}
 set base [blocks::core_result [blocks::path kappa_base.txt] $frequency]
 set more [blocks::core_result [blocks::path kappa_more.txt] $frequency]
 set first_base [expr {-[dict get $base g] * [dict get $base amplitude]}]
@@ -46,7 +46,7 @@ set lines [blocks::held_lines "vtail capacitance" $supply "dc $vtail ac 1" $code
 lappend lines ".control" "set num_threads=1" "option temp=$room" "ac lin 1 1e6 1e6" \
     "let c_vtail = -imag(i(vtl)) / (2 * pi * 1e6)" "echo c_vtail = \$&c_vtail" "echo run_complete" ".endc"
 set deck [blocks::write_deck [blocks::path vtail_capacitance.sp] $lines]
-blocks::in_folder {blocks::run [list $deck]}
+blocks::in_folder {jobs::run [list $deck]}
 if {[catch {dict get [blocks::echoed [blocks::path vtail_capacitance.log] c_vtail] c_vtail} c_vtail] || $c_vtail <= 0} {
     report::fail "no capacitance on vtail in the small-signal run"
     report::finish

@@ -1,4 +1,4 @@
-* TNULL oscillator from enable and from the wrong mode
+* TNULL macro from enable and from the wrong mode
 
 .param code=32 ten=20n en0=0 vtail0=0 kick=0 inoise=1u
 
@@ -7,9 +7,11 @@
 * rule can be taken out of the frequency below.
 .option reltol=1e-3
 
-* supply through the package and bond-wire resistance
+* supplies through the package and bond-wire resistance
 vdd vsup 0 {vdd}
 rsup vsup vdd 0.2
+vdiv vsupdiv 0 {vdd_div}
+rsupdiv vsupdiv vdd_div 0.2
 
 * bias current with a mirror's output resistance
 vbench bench 0 {vdd}
@@ -36,13 +38,23 @@ rb4 b4d b4 1k
 rb5 b5d b5 1k
 
 .include circuits/tnull_osc.sp
-xosc vdd 0 en ibias b0 b1 b2 b3 b4 b5 ip in qp qn tnull_osc
+.include circuits/tnull_macro.sp
+xtop vdd vdd_div 0 en ibias b0 b1 b2 b3 b4 b5 run clk16 pre0 pre1 pre2 pre3 quad_ok ip in qp qn tnull_macro
 
-* next stage, a divider input on each output
-cip ip 0 10f
-cin in 0 10f
-cqp qp 0 10f
-cqn qn 0 10f
+* run from a logic output of the 20 MHz domain, 100 ps edges through 1 kohm
+* The gate opens after start-up for about 1,000 tank cycles and closes before
+* the frequency window, so that pre[3:0] is read while it holds.
+vrun rund 0 pwl(0 0 2.4u 0 2.4001u {vdd_div} 2.82u {vdd_div} 2.8201u 0)
+rrun rund run 1k
+crun run 0 5f
+
+* logic inputs on the divider's outputs
+cclk16 clk16 0 5f
+cpre0 pre0 0 5f
+cpre1 pre1 0 5f
+cpre2 pre2 0 5f
+cpre3 pre3 0 5f
+cquad quad_ok 0 5f
 
 * tank noise, seeded, sized by the noise run below
 ini ip in dc 0 trrandom(2 200p 0 {inoise})
@@ -50,7 +62,7 @@ inq qp qn dc 0 trrandom(2 200p 0 {inoise})
 
 * wrong-mode start, vtail at its regulated value and a drive with Q lagging I,
 * released after 15 ns
-.ic v(xosc.vtail)={vtail0}
+.ic v(xtop.xosc.vtail)={vtail0}
 bki ip in i = {kick}*(time < 15n ? cos(2*pi*2.4e9*time) : 0)
 bkq qp qn i = {kick}*(time < 15n ? cos(2*pi*2.4e9*time - pi/2) : 0)
 
@@ -64,6 +76,11 @@ vcopyd copyd 0 0.3
 vcopyg copyg 0 0
 
 .control
+
+* Vectors made before the first analysis belong to the constant plot, which
+* the later plots see, so the logic threshold that the wrong-mode run reads
+* is made here.
+let half = 0
 
 * size the tank noise from its thermal noise at 2.4 GHz
 * A held sample of 200 ps has a density of 2 sigma^2 T sinc^2(f T) at f. A
@@ -79,13 +96,13 @@ alterparam inoise = $&sigma
 * run from enable
 reset
 * the extracted core is flat, so its I stage's sp net is xcorei_sp
-save v(ip) v(in) v(qp) v(qn) i(vdd) v(xosc.vtail) v(xosc.xcore.xcorei_sp)
+save v(ip) v(in) v(qp) v(qn) i(vdd) i(vdiv) v(xtop.xosc.vtail) v(xtop.xosc.xcore.xcorei_sp) v(vdd_div) v(run) v(clk16) v(pre0) v(pre1) v(pre2) v(pre3) v(quad_ok)
 tran 20p 3.02u 0 20p
 let steps1 = length(time)
 set steps_enable = $&steps1
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
-let supply = -i(vdd)
+let supply = -i(vdd) - i(vdiv)
 
 * idle current before enable
 meas tran idle avg supply from=5n to=19n
@@ -136,6 +153,62 @@ let over_q = vecmax(env_q)/final_q - 1
 let overshoot_pct = 100*max(max(over_i, over_q), 0)
 echo "overshoot_pct = $&overshoot_pct"
 
+* divider supply, for the logic threshold
+meas tran level_div avg v(vdd_div) from=2.45u to=2.8u
+let half = level_div/2
+
+* quad_ok from 100 ns after the start-up point to the end
+let quad_from = max(ton_i, ton_q) + 100n
+meas tran quad_low min v(quad_ok) from=$&quad_from to=3.02u
+let quad_ok_enable = quad_low gt half
+echo "quad_ok_enable = $&quad_ok_enable"
+
+* count of the gated divider against tank I's own cycles
+* The gate opens and closes at the midpoints of the run source's edges. The
+* divider's count is pre[3:0]'s change plus 16 for each falling edge of clk16,
+* the prescaler's wrap from 15 to 0.
+meas tran pre0_before find v(pre0) at=2.39u
+meas tran pre1_before find v(pre1) at=2.39u
+meas tran pre2_before find v(pre2) at=2.39u
+meas tran pre3_before find v(pre3) at=2.39u
+meas tran pre0_after find v(pre0) at=2.9u
+meas tran pre1_after find v(pre1) at=2.9u
+meas tran pre2_after find v(pre2) at=2.9u
+meas tran pre3_after find v(pre3) at=2.9u
+let pre_before = (pre0_before gt half) + 2*(pre1_before gt half) + 4*(pre2_before gt half) + 8*(pre3_before gt half)
+let pre_after = (pre0_after gt half) + 2*(pre1_after gt half) + 4*(pre2_after gt half) + 8*(pre3_after gt half)
+let last = length(time) - 1
+let before = last - 1
+let high16 = v(clk16) gt half
+let positive_i = vi gt 0
+let later = time[1,$&last]
+let inside_divider = (later gt 2.39u) and (later lt 2.9u)
+let inside_gate = (later gt 2.40005u) and (later lt 2.82005u)
+let falls16 = high16[0,$&before]*(1 - high16[1,$&last])*inside_divider
+let rises_i = (1 - positive_i[0,$&before])*positive_i[1,$&last]*inside_gate
+let count_divider = 16*floor(mean(falls16)*length(falls16) + 0.5) + pre_after - pre_before
+let count_cycles = floor(mean(rises_i)*length(rises_i) + 0.5)
+let count_error = count_divider - count_cycles
+echo "count_cycles = $&count_cycles"
+echo "count_divider = $&count_divider"
+echo "count_error = $&count_error"
+
+* clk16 against 16 tank periods over 20 of its periods inside the gate
+meas tran c16a when v(clk16)=$&half fall=2 from=2.45u
+meas tran c16b when v(clk16)=$&half fall=22 from=2.45u
+meas tran tia when vi=0 rise=1 from=$&c16a
+meas tran tib when vi=0 rise=1 from=$&c16b
+let clk16_ratio = ((c16b - c16a)/20)/((tib - tia)/320)
+echo "clk16_ratio = $&clk16_ratio"
+
+* supply currents with the divider running
+meas tran isup_run avg supply from=2.45u to=2.8u
+meas tran idiv_run avg i(vdiv) from=2.45u to=2.8u
+let idd_ma = 1e3*isup_run
+let idd_div_ma = -1e3*idiv_run
+echo "idd_ma = $&idd_ma"
+echo "idd_div_ma = $&idd_div_ma"
+
 * frequency, phase and current over the last 100 ns
 meas tran t0 when vi=0 rise=1 from=2.92u
 meas tran t1 when vi=0 rise=201 from=2.92u
@@ -152,18 +225,15 @@ if phase_deg > 180
   let phase_deg = phase_deg - 360
 end
 echo "phase_deg = $&phase_deg"
-meas tran isup avg supply from=2.92u to=3.02u
-let idd_ma = 1e3*isup
-echo "idd_ma = $&idd_ma"
 
 * regulated tail voltage
-meas tran vtail_end avg v(xosc.vtail) from=2.92u to=3.02u
+meas tran vtail_end avg v(xtop.xosc.vtail) from=2.92u to=3.02u
 let vtail_v = vtail_end
 echo "vtail_v = $&vtail_v"
 
 * lowest drain-source voltage of the core tail, and its margin over the
 * saturation voltage that the kit's model gives at the regulated vtail
-meas tran vdsmin min v(xosc.xcore.xcorei_sp) from=2.92u to=3.02u
+meas tran vdsmin min v(xtop.xosc.xcore.xcorei_sp) from=2.92u to=3.02u
 let tail_vds_min_mv = 1e3*vdsmin
 echo "tail_vds_min_mv = $&tail_vds_min_mv"
 set vdsmin_value = $&vdsmin
@@ -174,11 +244,20 @@ alterparam kick = 0.3m
 alterparam en0 = 1
 alterparam vtail0 = $&vtail_end
 reset
-save v(ip) v(in) v(qp) v(qn)
+save v(ip) v(in) v(qp) v(qn) v(quad_ok)
 tran 20p 0.5u 0 20p
 let steps2 = length(time)
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
+
+* quad_ok while the tanks still run in the wrong mode, 10 to 30 ns after the
+* drive ends (they turn near 90 ns at typical), and after they recover
+meas tran quad_wrong_high max v(quad_ok) from=25n to=45n
+let quad_ok_wrong = quad_wrong_high lt half
+echo "quad_ok_wrong = $&quad_ok_wrong"
+meas tran quad_recovered_low min v(quad_ok) from=0.45u to=0.5u
+let quad_ok_recovered = quad_recovered_low gt half
+echo "quad_ok_recovered = $&quad_ok_recovered"
 meas tran t0 when vi=0 rise=1 from=0.45u
 meas tran t1 when vi=0 rise=101 from=0.45u
 meas tran tq when vq=0 rise=1 from=0.45u

@@ -511,3 +511,84 @@ results name, and from `make layout` for the wiring.
        tank's block runs in each mode.
      - Frequency row: 2.3927 GHz at code 32 at typ (osc bench, recorded run).
 
+
+Findings on the plan beyond the specification
+---------------------------------------------
+
+The plan's sections on the output divider, the logic around it, the second
+supply and the next drawn blocks were reviewed before the divider was built.
+The last column names the bench that covers each finding with the figure of
+its recorded run. K1 and K2 are on the logic's count and its run output, which
+are not built yet; the logic's bench will cover them, and here only the
+divider's own part of each is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A ripple chain whose stages toggle on the rising edge of the stage
+       before counts down, and a counter on clk16's rising edge then steps at
+       the wrap from 0 to 15, so a joined count errs by up to 30 a gate.
+     - serious
+     - Each divide-by-2 stage toggles on the falling edge of the one before,
+       so pre[3:0] counts up and clk16 falls at the wrap from 15 to 0.
+     - The logic's counter and its case at all 16 residues belong to the
+       logic's bench, not built yet. The divider's part: the osc bench counts
+       16 falling edges of clk16 plus the change of pre[3:0] against tank I's
+       own cycles, -1 over 999 cycles at typ (recorded run); the div bench counts
+       gates of exactly 200 cycles without a miss at the typical and fast
+       corners and misses 1 to 2 at the slow corner at 2.6 GHz (listed).
+   * - K2
+     - run low in idle and after done leaves the radio with no reference.
+     - serious
+     - run is high in idle, after done and in normal operation.
+     - The logic's bench, not built yet. The divider runs while run is high:
+       the osc bench's clk16 is 16.000 tank periods at typ (recorded run).
+   * - K3
+     - A standard-cell flip-flop's setup time puts the sequence check's
+       threshold where the wanted mode sits.
+     - serious
+     - Two master-slave CML samplers, each through its own coupling
+       capacitors, decide within 30 degrees of their clock's crossing.
+     - div bench: quad_ok high with Q leading by 30, 90 and 150 degrees and
+       low with it lagging by the same, at 2.2 and 2.6 GHz, every corner, 0
+       and 70 C; right everywhere but at the fast corner and 70 C, where the 30
+       and 150 degree leads read low (listed). osc bench: quad_ok high from enable and low while the
+       tanks run in the wrong mode, then high again, at typ (recorded run). The guard's case of a stuck-low
+       quad_ok belongs to the logic's bench.
+   * - K4
+     - The whole divider in every transistor point would multiply the trim,
+       push and quad benches' cost by about 2.7.
+     - serious
+     - Those benches run tnull_osc with its buffers and a load model of the
+       divider's input (tnull_div_load); the whole divider runs in the osc
+       bench, and one run compares the two.
+     - `make kickback` (kickback bench at typ, code 43) has no finished recorded
+       run yet (listed). The osc
+       bench at typ took 228,822 steps and about 38 CPU-minutes beside other
+       runs, against 176,000 steps and 800 CPU-seconds before (listed).
+   * - K5
+     - The locked slow corner is cold, so it says nothing about the divider
+       at ss and 70 C, its slowest case.
+     - moderate
+     - The divider's rows run at 0 and 70 C at every corner.
+     - div bench, every row with `at = {temp = [0, 70]}`.
+   * - K6
+     - The cut in the core's curvature at the fast corner was understated.
+     - moderate
+     - The targets are cuts in the core's own curvature at the search's
+       vertex.
+     - Not built yet; the trim bench's drift rows and the model's stretch
+       rows print the figures.
+   * - K7
+     - The supply current row read vdd alone and left out the divider.
+     - moderate
+     - The row sums vdd and vdd_div, and the locked corners carry vdd_div.
+     - osc bench at typ (recorded run): 3.30 mA from vdd and vdd_div, of
+       which 0.90 mA from vdd_div.

@@ -11,6 +11,7 @@ set scratch [file join [temporaryDirectory] blocks_scratch]
 file delete -force $scratch
 file mkdir [file join $scratch blocks]
 dict set blocks::settings dir $scratch
+dict set blocks::settings vdd_div 1.2
 
 proc read_case {name} {
     set handle [open [file join $::cases $name] r]
@@ -68,39 +69,46 @@ proc point_record {path f ratio phase {step_amplitude 0.0}} {
 }
 
 test log-1 {a complete run passes} -body {
-    blocks::check_output [read_case log_good.txt] 0
+    jobs::check_output [read_case log_good.txt] 0
 } -result {}
 
 test log-2 {an error line fails the run} -body {
-    blocks::check_output [read_case log_error.txt] 0
+    jobs::check_output [read_case log_error.txt] 0
 } -match glob -result {Error on line*}
 
 test log-3 {a step that got too small fails the run} -body {
-    blocks::check_output [read_case log_timestep.txt] 0
+    jobs::check_output [read_case log_timestep.txt] 0
 } -match glob -result {*Timestep too small*}
 
 test log-4 {a run that never completed fails} -body {
-    blocks::check_output [read_case log_unfinished.txt] 0
+    jobs::check_output [read_case log_unfinished.txt] 0
 } -result {the run did not complete}
 
 test log-5 {a non-zero exit fails the run} -body {
-    blocks::check_output [read_case log_good.txt] 1
+    jobs::check_output [read_case log_good.txt] 1
 } -result {ngspice exit status 1}
 
 test log-7 {a singular matrix that gmin stepping gets past passes} -body {
-    blocks::check_output [read_case log_singular_recovered.txt] 0
+    jobs::check_output [read_case log_singular_recovered.txt] 0
 } -result {}
 
 test log-8 {an operating point that stepping cannot find fails} -body {
-    blocks::check_output [read_case log_aborted.txt] 0
+    jobs::check_output [read_case log_aborted.txt] 0
 } -match glob -result {*aborted*}
 
 test log-6 {time steps are counted from every run} -body {
-    set blocks::steps 0
-    blocks::count_steps [read_case log_good.txt]
-    blocks::count_steps [read_case log_timestep.txt]
-    set blocks::steps
+    set jobs::steps 0
+    jobs::count_steps [read_case log_good.txt]
+    jobs::count_steps [read_case log_timestep.txt]
+    set jobs::steps
 } -result 25097
+
+test divider-1 {the divider's supply comes from its own setting and its load model sits on the buffer outputs} -body {
+    dict set blocks::settings vdd_div 1.14
+    set result [blocks::divider_load]
+    dict set blocks::settings vdd_div 1.2
+    set result
+} -result {{vvdd_div vdd_div 0 1.14} {xdivload oip oin oqp oqn vdd_div 0 tnull_div_load}}
 
 test cells-1 {elements of each cell, an absent loop is not ready} -body {
     dict set blocks::settings netlist [file join $cases cells_without_loop.spice]

@@ -1,4 +1,5 @@
 # Block runs of the tank, core and amplitude loop
+source [file join [file dirname [info script]] jobs.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] mismatch.tcl]
@@ -6,10 +7,7 @@ source [file join [file dirname [info script]] mismatch.tcl]
 namespace eval blocks {
     variable root [pwd]
     variable settings {}
-    variable parallel 3
     variable step 5e-12
-    variable steps 0
-    variable runs 0
     variable cells {tnull_tank tnull_core tnull_aac tnull_bias}
     variable bench block
     variable tolerance_loss 5e-5
@@ -42,7 +40,7 @@ proc blocks::setup {bench_name} {
     variable settings
     variable bench $bench_name
     set missing {}
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VDD_DIV SIGNOFF_TEMP} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             lappend missing $name
         }
@@ -65,6 +63,7 @@ proc blocks::setup {bench_name} {
         netlist [file normalize $::env(SIGNOFF_NETLIST)] \
         corner $::env(SIGNOFF_CORNER) \
         vdd $::env(SIGNOFF_VDD) \
+        vdd_div $::env(SIGNOFF_VDD_DIV) \
         temp $::env(SIGNOFF_TEMP) \
         seed $seed]
     file mkdir [file join [dict get $settings dir] blocks]
@@ -255,123 +254,19 @@ proc blocks::prefix {title supply} {
         ".param supply=$supply"]
 }
 
+# Divider supply and the dummy of the divider's input on the buffers
+# The whole divider would cost every run about 2.7 times as much, so the
+# buffers drive its dummy here.
+proc blocks::divider_load {} {
+    return [list "vvdd_div vdd_div 0 [setting vdd_div]" "xdivload oip oin oqp oqn vdd_div 0 tnull_div_load"]
+}
+
 proc blocks::write_deck {path lines} {
     set handle [open $path w]
     puts $handle [join $lines \n]
     puts $handle ".end"
     close $handle
     return $path
-}
-
-# Run decks, a few at a time
-# Each deck must end with the completion echo, and any error line voids it.
-# The logs are written as the runs go, so that a long point can be watched.
-proc blocks::run {decks} {
-    set failures {}
-    dict for {deck problem} [run_each $decks] {
-        if {$problem ne ""} {
-            lappend failures "[file tail $deck]: $problem"
-        }
-    }
-    if {[llength $failures]} {
-        error "simulation failed: [join $failures {; }]"
-    }
-}
-
-# Run decks and return each one's problem, empty where it ran clean
-proc blocks::run_each {decks} {
-    variable parallel
-    variable pending
-    variable running
-    variable outputs
-    variable statuses
-    variable logs
-    set pending $decks
-    set running 0
-    array unset outputs
-    array unset statuses
-    while {[llength $pending] || $running > 0} {
-        while {[llength $pending] && $running < $parallel} {
-            set deck [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set outputs($deck) ""
-            set logs($deck) [open [file rootname $deck].log w]
-            # ngspice resolves wrdata paths from its working folder, which is
-            # the deck's own
-            set here [pwd]
-            cd [file dirname [file normalize $deck]]
-            set pipe [open "|ngspice -b [list [file tail $deck]] < /dev/null 2>@1" r]
-            cd $here
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list blocks::collect $pipe $deck]
-            incr running
-        }
-        vwait blocks::running
-    }
-    set result {}
-    foreach deck $decks {
-        dict set result $deck [check_output $outputs($deck) $statuses($deck)]
-        count_steps $outputs($deck)
-    }
-    return $result
-}
-
-proc blocks::collect {pipe deck} {
-    variable outputs
-    variable statuses
-    variable running
-    variable logs
-    set chunk [read $pipe]
-    append outputs($deck) $chunk
-    puts -nonewline $logs($deck) $chunk
-    flush $logs($deck)
-    if {[eof $pipe]} {
-        fconfigure $pipe -blocking 1
-        set status 0
-        if {[catch {close $pipe} message options]} {
-            set status [lindex [dict get $options -errorcode] end]
-            if {![string is integer -strict $status]} {
-                set status 1
-            }
-        }
-        close $logs($deck)
-        set statuses($deck) $status
-        incr running -1
-    }
-}
-
-# Reason a run failed, or nothing
-proc blocks::check_output {output status} {
-    if {$status != 0} {
-        return "ngspice exit status $status"
-    }
-    # A singular matrix that gmin stepping gets past is only a warning.
-    foreach pattern {
-        {(?n)^\s*(Error|ERROR|Fatal|FATAL)\M.*$}
-        {(?n)^.*error:.*$}
-        {(?n)^.*(simulation\(s\) aborted|interrupted due to error|[Tt]imestep too small).*$}
-        {(?n)^.*(no such command|no such vector|is not a valid .* line, ignored).*$}
-        {(?n)^(Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit).*$}
-        {(?n)^.*[Uu]nknown model type.*$}
-    } {
-        if {[regexp -- $pattern $output line]} {
-            return [string trim $line]
-        }
-    }
-    if {[string first "run_complete" $output] < 0} {
-        return "the run did not complete"
-    }
-    return ""
-}
-
-proc blocks::count_steps {output} {
-    variable steps
-    variable runs
-    # ngspice echoes a large count as 2.32086E+06
-    foreach {- count} [regexp -all -inline {steps_run = ([0-9.eE+-]+)} $output] {
-        incr steps [expr {round($count)}]
-        incr runs
-    }
 }
 
 # Working folder for ngspice
@@ -413,7 +308,7 @@ proc blocks::tank {temperatures {supply ""}} {
     }
     lappend lines "echo run_complete" ".endc"
     set deck [write_deck [path tank.sp] $lines]
-    in_folder {run [list $deck]}
+    in_folder {jobs::run [list $deck]}
 
     set omega [expr {2 * $measure::pi * $frequency}]
     set result {}
@@ -494,7 +389,7 @@ proc blocks::held_lines {title supply vtail_source code live} {
     lappend lines "vvdd vdd 0 {supply}" "vvss vss 0 0" "ven en 0 {supply}" \
         "vip ip 0 {supply}" "vin in 0 {supply}" "vqp qp 0 {supply}" "vqn qn 0 {supply}" \
         "vtl vtail 0 $vtail_source" "iib vdd ibias $ibias"
-    lappend lines {*}[bit_sources $code] {*}[instances $live] {*}[top_loads]
+    lappend lines {*}[bit_sources $code] {*}[instances $live] {*}[top_loads] {*}[divider_load]
     return $lines
 }
 
@@ -550,7 +445,7 @@ proc blocks::drive_deck {name kind run} {
     }
     lappend lines {*}[instances $live]
     if {$kind eq "core"} {
-        lappend lines {*}[top_loads]
+        lappend lines {*}[top_loads] {*}[divider_load]
         set stop [expr {($core_settle_cycles + $core_cycles) / $frequency}]
         set saves "v(ip) v(in) v(qp) v(qn) i(vip) i(vin) i(vqp) i(vqn) v(xcore.[core_probe sp])"
     } else {
@@ -781,7 +676,7 @@ proc blocks::evaluate_batch {label batch evaluate} {
         lappend decks $deck
         lappend readers $key $x $reader
     }
-    in_folder {run $decks}
+    in_folder {jobs::run $decks}
     set result {}
     foreach {key x reader} $readers {
         set data [{*}$reader]
@@ -819,7 +714,7 @@ proc blocks::amplitude_planes {temperatures frequency supply} {
                 frequency $frequency amplitude $a vtail $v]]
         }
     }
-    in_folder {run $decks}
+    in_folder {jobs::run $decks}
     set result {}
     foreach t $temperatures {
         set currents {}
@@ -854,7 +749,7 @@ proc blocks::check_planes {planes points frequency supply label} {
         lappend decks [drive_deck "aac_t${t}_$label" aac [dict create supply $supply temperature $t \
             frequency $frequency amplitude $amplitude vtail $vtail]]
     }
-    in_folder {run $decks}
+    in_folder {jobs::run $decks}
     foreach {t vtail} $points {
         set plane [dict get $planes $t]
         set check [aac_result [path "aac_t${t}_$label.txt"] $frequency]

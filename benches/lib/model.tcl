@@ -56,7 +56,7 @@ proc model::frequencies {osdi codes temperatures {name model_frequencies}} {
     }
     lappend lines "echo run_complete" ".endc"
     set deck [blocks::write_deck [file join $folder $name.sp] $lines]
-    if {[catch {blocks::run [list $deck]} message]} {
+    if {[catch {jobs::run [list $deck]} message]} {
         error "model run: $message"
     }
 
@@ -153,7 +153,7 @@ proc model::search_code {deck} {
 # Production search on a compiled model, returning the code
 proc model::search {osdi {count_start 0} {name search}} {
     set deck [search_deck $osdi $count_start $name]
-    if {[catch {blocks::run [list $deck]} message]} {
+    if {[catch {jobs::run [list $deck]} message]} {
         error "search run: $message"
     }
     return [search_code $deck]

@@ -31,7 +31,7 @@ proc noise::resistor_check {temperature} {
     }
     lappend lines "echo run_complete" ".endc"
     set deck [blocks::write_deck [blocks::path resistor_noise.sp] $lines]
-    blocks::in_folder {blocks::run [list $deck]}
+    blocks::in_folder {jobs::run [list $deck]}
 
     set kt4 [expr {4 * $boltzmann * ($temperature + 273.15)}]
     foreach {device size} $devices {
@@ -64,7 +64,7 @@ proc noise::tank_current {name live code temperature frequency vtail} {
         "echo density = \$&density" \
         "echo run_complete" ".endc"
     set deck [blocks::write_deck [blocks::path noise_$name.sp] $lines]
-    blocks::in_folder {blocks::run [list $deck]}
+    blocks::in_folder {jobs::run [list $deck]}
     return [expr {[dict get [blocks::echoed [blocks::path noise_$name.log] density] density] ** 2}]
 }
 
@@ -96,7 +96,7 @@ proc noise::estimate {params code temperature} {
 
     resistor_check $temperature
     set vtail [dict get $core vtail]
-    set tank_only [tank_current tanks {xtanki top xtankq top} $code $temperature $frequency $vtail]
+    set tank_only [tank_current tanks {xbias top xtanki top xtankq top} $code $temperature $frequency $vtail]
     set total [tank_current all {xaac top xbias top xtanki top xtankq top xcore top} $code $temperature $frequency $vtail]
     set thermal [expr {4 * $boltzmann * ($temperature + 273.15) * $loss}]
     blocks::say [format "noise current across tank I at code %d, %s C, %.5g GHz, vtail %.4f V: tanks alone\

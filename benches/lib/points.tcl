@@ -42,7 +42,7 @@ proc points::integration {params temperature frequency step} {
             ".endc"
         lappend decks [blocks::write_deck [blocks::path $name.sp] $lines]
     }
-    blocks::in_folder {blocks::run $decks}
+    blocks::in_folder {jobs::run $decks}
 
     set rates {}
     foreach label {coarse fine} {
@@ -182,7 +182,8 @@ proc points::deck {name code temperature supply start options} {
         lappend lines "vb$bit bit$bit 0 $level" "rb$bit bit$bit b$bit $source_resistance"
     }
     lappend lines \
-        "xosc vdd 0 en ibias b0 b1 b2 b3 b4 b5 ip in qp qn tnull_osc" \
+        "xosc vdd 0 en ibias b0 b1 b2 b3 b4 b5 ip in qp qn vdd_div nbias oip oin oqp oqn tnull_osc" \
+        {*}[blocks::divider_load] \
         "ikicki in ip [lindex $pulse 0]" \
         "ikickq [expr {[dict get $options mode] eq "wrong" ? "qn qp" : "qp qn"}] [lindex $pulse 1]" \
         ".ic v(xosc.vtail)=[dict get $start vtail] v(xosc.xaac.hold)=[dict get $start hold]" \
@@ -193,7 +194,9 @@ proc points::deck {name code temperature supply start options} {
 
     if {$settle} {
         # stop at each check and compare two windows of whole cycles
-        # The run stops once two checks in a row agree. ngspice keeps a measure
+        # The run stops once three checks in a row agree: the peak-to-peak
+        # envelope is noisy, and two let the typical corner's 0 C point stop
+        # with 2.6 ppm of amplitude still to settle. ngspice keeps a measure
         # to seven digits, so the window's length is measured rather than its
         # ends, and the limits here sit below the ones that the bench applies.
         # The amplitude's limit sits lower still, because the peak-to-peak
@@ -238,7 +241,7 @@ proc points::deck {name code temperature supply start options} {
             "  else" \
             "    let passes = 0" \
             "  end" \
-            "  if passes > 1" \
+            "  if passes > 2" \
             "    let settled = 1" \
             "  else" \
             "    let check = check + $check_every" \
@@ -415,7 +418,7 @@ proc points::run_set {code entries options {variants {}}} {
         lappend decks [deck "point_$label" $code [dict get $run temperature] [dict get $run supply] \
             [dict get $starts $label] [dict get $run options]]
     }
-    set problems [blocks::in_folder {blocks::run_each $decks}]
+    set problems [blocks::in_folder {jobs::run_each $decks}]
     set outcome {}
     foreach label [dict keys $runs] deck $decks {
         set start [dict get $starts $label]

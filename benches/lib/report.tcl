@@ -233,10 +233,10 @@ proc report::code_table {params code} {
 proc report::finish {} {
     variable failures
     variable missing
-    figure steps $blocks::steps %d
+    figure steps $jobs::steps %d
     set minutes [cpu_minutes]
     if {$minutes ne ""} {
-        blocks::say "CPU time of the bench and its [expr {$blocks::runs}] simulator runs: [format %.1f $minutes] min"
+        blocks::say "CPU time of the bench and its [expr {$jobs::runs}] simulator runs: [format %.1f $minutes] min"
     }
     foreach item $missing {
         blocks::say "missing input, not a pass: $item"

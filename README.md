@@ -28,9 +28,59 @@ less from 0 to 70 C.
                            │ vtail
         ┌──────────────────┴──────────┐   ┌────────────┐
         │ tnull_aac: peak detector,   │◄──│ tnull_bias │◄── ibias, en
-        │ replica and 5T OTA          │   └────────────┘
-        └─────────────────────────────┘
+        │ replica and 5T OTA          │   └─────┬──────┘
+        └─────────────────────────────┘         │ nbias
+   ip, in ─┤MIM├─ tnull_buf I ─┐  vdd_div        │
+   qp, qn ─┤MIM├─ tnull_buf Q ─┤         ┌───────┴────────────────────────────┐
+                               └────────►│ tnull_div: run latch, clock gate,  │◄── run
+                                         │ CML ÷2, static CMOS ÷8             │──► clk16, pre[3:0]
+                                         │ I/Q samplers                       │──► quad_ok
+                                         └────────────────────────────────────┘
 ```
+
+The macro's top is tnull_macro (circuits/tnull_macro.sp). It holds tnull_osc,
+the oscillator with its two tank buffers, and tnull_div, the output divider.
+The buffers and the divider run on their own supply, vdd_div, so that the
+divider's switching current never flows in vdd, the inductors' centre tap.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.2 V, the oscillator and the inductors' centre taps |
+| vdd_div | supply | 1.2 V, the buffers and the divider |
+| vss | supply | ground |
+| en | input | enable, active high |
+| ibias | input | 10 uA bias current |
+| b5..b0 | input | trim code, b5 the most significant bit |
+| run | input | count enable from the logic's 20 MHz domain; while it is low the prescaler stops and holds its state |
+| clk16 | output | the tank frequency divided by 16 (about 150 MHz), CMOS on vdd_div |
+| pre[3:0] | output | the prescaler's state, which counts up and wraps from 15 to 0 on the falling edge of clk16 |
+| quad_ok | output | high while Q leads I, the wanted mode |
+| ip, in, qp, qn | analog | tank nodes, for test |
+
+## Output divider
+
+Each tank drives its own buffer (tnull_buf) through a 19 fF MIM on each node.
+The buffer is a resistively loaded NMOS pair on vdd_div, biased from the bench
+reference, and its gate bias is a diode's voltage, so that the load it puts on
+the tank does not follow vdd_div. Buffer I clocks the prescaler and buffer Q
+drives a replica of the prescaler's clock input, so both buffers, and all four
+tank nodes, see the same load.
+
+A CML latch clocked by buffer I retimes run, which comes from the 20 MHz
+domain, and its output steers the first divider stage's master latch between
+tracking and holding, so the prescaler sees only whole cycles. The first stage
+is a CML divide-by-2. A CML-to-CMOS converter and three static CMOS
+divide-by-2 stages follow. Each stage toggles on the falling edge of the one
+before, so pre[3:0] counts up and clk16 (pre[3]) falls at the wrap from 15 to
+0. The stages keep their state in static latches, so pre[3:0] holds while run
+is low. The number of tank cycles over a gate is 16 times the falling edges of
+clk16 plus the change of pre[3:0], modulo 16 for the bits.
+
+Two identical master-slave CML samplers give quad_ok. One takes Q at the
+rising edge of I and the other takes I at the rising edge of Q, each through
+its own coupling capacitors, so that each buffer drives one sampler's clock
+and the other's data. quad_ok is high when the first reads high and the
+second low, which is the wanted mode.
 
 ## Results
 
@@ -46,6 +96,11 @@ Every bench simulates the extracted core (the drawn tnull_core with its wiring
 capacitance) with the schematic tanks, amplitude loop and bias; signoff's
 table calls that view "schematic", because those three cells are not drawn. A
 row that is not met is listed, with its reason, in signoff/pending.
+
+These figures were measured before the tank buffers joined tnull_osc and the
+osc bench ran the whole macro. The buffers now load the tanks in every bench,
+so every figure moves a little; the table after this one gives the figures of
+recorded runs with them, and a CI run prints every row.
 
 | Row | Limit | Worst value | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -66,6 +121,42 @@ row that is not met is listed, with its reason, in signoff/pending.
 | Hold slack of the trim logic, 5 % derate | 0 ns or more | 0.130 ns at the fast library (slow 0.379) | | routed logic | flow bench |
 | Routing and antenna violations of the trim logic | none | 0 | | routed logic | flow bench |
 | Phase noise at 1 MHz offset (stretch, estimate) | | -112.8 dBc/Hz at fast (typ -114.4, slow -115.6); at 100 kHz -92.8 (typ -94.4, slow -95.6) | | extracted core, .noise at the searched code's balance | noise part of the trim bench on the CI run's block runs |
+
+With the buffers and the divider, recorded runs of `signoff sim
+signoff/tnull_osc.toml BENCH --corner C` on the schematic buffers and divider
+gave the figures below (osc bench: the whole macro at code 32; trim and search
+benches: tnull_osc with its buffers and the divider's load model).
+
+| Row | Limit | typ | slow | fast | Run |
+|---|---|---|---|---|---|
+| Searched code | 24 or more, typ 36 to 47, fast 56 or less | 43 | 25 | 53 | search bench (the earlier buffer, with its own bias) |
+| Drift from 0 to 70 C after trim | within ±200 ppm | -58.1 and -65.6 ppm | | | trim bench |
+| Model against transistors | under 80 ppm | 8.9 ppm | | | trim bench |
+| Phase after a wrong-mode start at the searched code | 85 to 95 degrees | 89.97 degrees | | | trim bench |
+| Count of the gated divider against tank I's cycles over about 1,000 cycles, whole macro | within ±1 | -1 of 999 | +1 of 959 | -2 of 1,044 (missed) | osc bench |
+| clk16's period in tank periods | 16 | 16.000 | 16.000 | 16.000 | osc bench |
+| quad_ok from enable, in the wrong mode and after recovering | high, low, high | right | right | right | osc bench |
+| Supply current, vdd and vdd_div, gate open, code 32 | under 6 mA at typ | 3.30 mA | 3.30 mA | 3.46 mA | osc bench |
+| Current from vdd_div | under 1 mA at typ | 0.90 mA | 0.82 mA | 0.98 mA | osc bench |
+| Frequency at code 32 | 2.352 to 2.448 GHz at typ | 2.3953 GHz | 2.2992 GHz | 2.5057 GHz | osc bench |
+| Differential amplitude, tanks I and Q | 340 to 460 mV | 384.1 and 382.2 mV | 375.7 and 373.8 mV | 390.0 and 388.1 mV | osc bench |
+| Start-up to 90 % of the amplitude | under 2 us | 763 ns | 798 ns | 947 ns | osc bench |
+| Envelope overshoot | under 20 % | 0.12 % | 9.4 % | 0.12 % | osc bench |
+| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 90.40 and 89.79 | 89.60 and 89.93 | 89.47 and 90.03 | osc bench |
+
+The divider alone (div bench at 0 and 70 C, see the datasheet for each
+figure) counts gates of exactly 200 cycles without a miss and reads quad_ok
+right at the typical corner. At the slow corner at 2.6 GHz it miscounts by 1
+to 2 cycles a gate, and at the fast corner at 70 C quad_ok reads low with Q
+leading by 30 or 150 degrees; both are listed in signoff/pending. On every
+tank node the buffers put 5.5 to 5.8 fF and 5.8 to 6.6 uS at 2.4 GHz, equal
+within 0.028 fF, and move the frequency by 2.1 to 7.1 ppm over vdd_div of
+1.14 to 1.26 V.
+
+The divider's CML tails, about 220 unit fingers, hang on the bias line nbias,
+so that line now charges more slowly after enable, and the start-up at the
+typical corner rose from 675 to 763 ns. A local mirror in the divider, as the
+buffers have, would keep nbias light.
 
 The drawn core's own configuration, `signoff run signoff/tnull_core.toml`,
 judges DRC, LVS and extraction and the rows of the ratio bench (CI run on
@@ -246,7 +337,8 @@ already be installed.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the whole oscillator from enable at the typical corner and prints its figures (`CORNER=slow` or `fast` for the others). |
+| `make sim` | Runs the whole macro from enable at the typical corner and prints its figures (`CORNER=slow` or `fast` for the others). It prints nothing while ngspice runs, which took about 50 minutes at the typical corner in a recorded run beside other simulations (228,822 time steps); before the divider it took 8.4 minutes on one core. |
+| `make kickback` | Runs the kickback bench at the typical corner at code 43 (`KICKBACK_CODE=N` for another) into build/kickback. |
 | `make model` | Compiles the Verilog-A model on the typical corner's table of the logic bench into build/model/tnull_osc.osdi. |
 | `make logic` | Runs the trim logic's reset test in Icarus and synthesises it in Yosys. |
 | `make layout` | Draws the core into build/layout/tnull_core.gds, extracts it with `signoff extract` and merges each device's parallel fingers into build/layout/tnull_core.spice, the netlist that every bench simulates. |
@@ -266,7 +358,9 @@ with the kit's resistor and MIM corners) and prints its number of time steps.
 
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| osc | deck | The whole oscillator at code 32 for 3 us from enable, with seeded tank noise, then 0.5 us from a forced wrong-mode state | freq_ghz, phase_deg (both runs), amp_i_mv, amp_q_mv, startup_ns, overshoot_pct, idd_ma, idle_ua, settle_pct, vtail_v, tail_vds_min_mv, tail_margin_mv |
+| osc | deck | The whole macro (tnull_macro, with the divider on transistors) at code 32 for 3 us from enable, with seeded tank noise, a gate of 1,000 tank cycles opened by run through 1 kohm after start-up, then 0.5 us from a forced wrong-mode state | freq_ghz, phase_deg (both runs), amp_i_mv, amp_q_mv, startup_ns, overshoot_pct, idd_ma (vdd and vdd_div), idd_div_ma, count_cycles, count_divider, count_error, clk16_ratio, quad_ok_enable, quad_ok_wrong, quad_ok_recovered, idle_ua, settle_pct, vtail_v, tail_vds_min_mv, tail_margin_mv |
+| div | deck | The buffers and the divider alone, driven from sources behind 377 ohm (half the tank's parallel resistance) at 0.2 V differential peak, at 2.2 and 2.6 GHz: a gate of exactly 200 cycles with Q leading and one with Q lagging, then Q leading and lagging by 30 and 150 degrees; 10 us of hold with run low; the tank nodes' admittance at 2.4 GHz at vdd_div of the corner, 1.14 and 1.26 V. It runs at 0 and 70 C at every corner. | count_error, quad_lead, quad_lag, hold_changes, cin_ff, gin_us, cin_spread_ff, vdd_div_ppm, div_current_ma |
+| kickback | deck | Two whole oscillators in one deck, sharing every time step: one with the divider's load model (as the trim, push and quad benches run it) and one in the whole macro with the gate open, at the code given with `--at code=N`, 3 us from enable | freq_ghz, kickback_ppm (two windows) |
 | trim | Tcl | Block runs of the tank, core and amplitude loop at codes 0, 1, 2, 4, 8, 16, 32 and 63, the Verilog-A model on their table, the trim logic's search on it, block runs at the searched code with the core's susceptance budget, the model's slopes and sweep, the phase-noise estimate from .noise at the searched code's balance at the corner's temperature, the whole oscillator at the searched code at 0, 27 and 70 C, and 0.5 us of it at the corner's temperature from the block runs' state with Q lagging I | drift_max_ppm, drift_min_ppm, model_error_ppm and its parts (model_amplitude_ppm, model_table_ppm, model_settling_ppm, model_rest_ppm, model_parts_ppm), model_drift_max_ppm, model_drift_min_ppm, phase_noise_100k_dbc, phase_noise_1m_dbc (with noise_tank_pa, noise_total_pa, noise_factor, tank_q), code, susceptance_own_change_us, susceptance_own_curvature_us, vtail_sensitivity_ratio, wrong_mode_phase_deg, wrong_mode_steps, and for each point its frequency, settling residual, amplitude bound, plane error and tail margin |
 | push | Tcl | Block runs at 27 and 37 C and the trim logic's search on the model, then the whole oscillator at 1.14 and 1.26 V | push_ppm |
 | quad | Tcl | For each of 20 mismatch samples, the block runs, the model on their table and the trim logic's search on it, then a short run of the whole oscillator | error_deg |
@@ -308,7 +402,7 @@ and from the transient, and fails unless they agree.
 
 | Folder | Content |
 |---|---|
-| circuits/ | One subcircuit a file, with the reason for each size beside the device. tnull_osc.sp is the top that the benches include. |
+| circuits/ | One subcircuit a file, with the reason for each size beside the device. tnull_macro.sp is the macro's top and tnull_osc.sp the oscillator's, which the benches include; tnull_div_load.sp is the load model of the divider's input that the benches without the divider hang on the buffers. |
 | layout/ | tnull_core.tcl, the Magic script that draws the core, with resistor_layers.py and merge.tcl, the two steps after it, and wiring.tcl, which reports the merged netlist's wiring capacitance. |
 | model/ | tnull_osc.va, the Verilog-A model of the tanks and the core, with temperature as an input (see "Oscillator model and trim search" in doc/). |
 | logic/ | tnull_trim.sv, the trim logic, with its d_cosim wrapper and its reset test. |
