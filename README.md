@@ -127,22 +127,22 @@ signoff/tnull_osc.toml BENCH --corner C` on the schematic buffers and divider
 gave the figures below (osc bench: the whole macro at code 32; trim and search
 benches: tnull_osc with its buffers and the divider's load model).
 
-| Row | Limit | typ | slow | fast | Run |
-|---|---|---|---|---|---|
-| Searched code | 24 or more, typ 36 to 47, fast 56 or less | 43 | 25 | 53 | search bench (the earlier buffer, with its own bias) |
-| Drift from 0 to 70 C after trim | within ±200 ppm | -58.1 and -65.6 ppm | | | trim bench |
-| Model against transistors | under 80 ppm | 8.9 ppm | | | trim bench |
-| Phase after a wrong-mode start at the searched code | 85 to 95 degrees | 89.97 degrees | | | trim bench |
-| Count of the gated divider against tank I's cycles over about 1,000 cycles, whole macro | within ±1 | -1 of 999 | +1 of 959 | -2 of 1,044 (missed) | osc bench |
-| clk16's period in tank periods | 16 | 16.000 | 16.000 | 16.000 | osc bench |
-| quad_ok from enable, in the wrong mode and after recovering | high, low, high | right | right | right | osc bench |
-| Supply current, vdd and vdd_div, gate open, code 32 | under 6 mA at typ | 3.30 mA | 3.30 mA | 3.46 mA | osc bench |
-| Current from vdd_div | under 1 mA at typ | 0.90 mA | 0.82 mA | 0.98 mA | osc bench |
-| Frequency at code 32 | 2.352 to 2.448 GHz at typ | 2.3953 GHz | 2.2992 GHz | 2.5057 GHz | osc bench |
-| Differential amplitude, tanks I and Q | 340 to 460 mV | 384.1 and 382.2 mV | 375.7 and 373.8 mV | 390.0 and 388.1 mV | osc bench |
-| Start-up to 90 % of the amplitude | under 2 us | 763 ns | 798 ns | 947 ns | osc bench |
-| Envelope overshoot | under 20 % | 0.12 % | 9.4 % | 0.12 % | osc bench |
-| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 90.40 and 89.79 | 89.60 and 89.93 | 89.47 and 90.03 | osc bench |
+| Row | Limit | typ | slow | fast | View | Run |
+|---|---|---|---|---|---|---|
+| Searched code | 24 or more, typ 36 to 47, fast 56 or less | 43 | 25 | 53 | model and trim logic | search bench (the earlier buffer, with its own bias) |
+| Drift from 0 to 70 C after trim | within ±200 ppm | -58.1 and -65.6 ppm | | | extracted core | trim bench |
+| Model against transistors | under 80 ppm | 8.9 ppm | | | model and extracted core | trim bench |
+| Phase after a wrong-mode start at the searched code | 85 to 95 degrees | 89.97 degrees | | | extracted core | trim bench |
+| Count of the gated divider against tank I's cycles over about 1,000 cycles, whole macro | within ±1 | -1 of 999 | +1 of 959 | -2 of 1,044 (missed) | extracted core, schematic buffers and divider | osc bench |
+| clk16's period in tank periods | 16 | 16.000 | 16.000 | 16.000 | extracted core, schematic buffers and divider | osc bench |
+| quad_ok from enable, in the wrong mode and after recovering | high, low, high | right | right | right | extracted core, schematic buffers and divider | osc bench |
+| Supply current, vdd and vdd_div, gate open, code 32 | under 6 mA at typ | 3.30 mA | 3.30 mA | 3.46 mA | extracted core, schematic buffers and divider | osc bench |
+| Current from vdd_div | under 1 mA at typ | 0.90 mA | 0.82 mA | 0.98 mA | extracted core, schematic buffers and divider | osc bench |
+| Frequency at code 32 | 2.352 to 2.448 GHz at typ | 2.3953 GHz | 2.2992 GHz | 2.5057 GHz | extracted core, schematic buffers and divider | osc bench |
+| Differential amplitude, tanks I and Q | 340 to 460 mV | 384.1 and 382.2 mV | 375.7 and 373.8 mV | 390.0 and 388.1 mV | extracted core, schematic buffers and divider | osc bench |
+| Start-up to 90 % of the amplitude | under 2 us | 763 ns | 798 ns | 947 ns | extracted core, schematic buffers and divider | osc bench |
+| Envelope overshoot | under 20 % | 0.12 % | 9.4 % | 0.12 % | extracted core, schematic buffers and divider | osc bench |
+| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 90.40 and 89.79 | 89.60 and 89.93 | 89.47 and 90.03 | extracted core, schematic buffers and divider | osc bench |
 
 The divider alone (div bench at 0 and 70 C, see the datasheet for each
 figure) counts gates of exactly 200 cycles without a miss and reads quad_ok
