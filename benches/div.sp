@@ -1,8 +1,11 @@
 * TNULL divider alone at half the regulated amplitude
 
 .param freq=2.2e9 drive=0.1 rtank=377
-* The deck runs on a fixed step, which must resolve the CMOS edges
-.option reltol=1e-3
+* The deck runs on a step of at most 10 ps, which must resolve the CMOS edges.
+* Gear, because the trapezoidal rule's step collapsed at a 2.6 GHz run edge in
+* the retiming latch's tail; the deck reads counts, flags and AC admittances,
+* which its damping does not move.
+.option reltol=1e-3 method=gear
 
 * supplies
 vdd vdd 0 {vdd}

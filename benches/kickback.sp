@@ -1,6 +1,6 @@
 * TNULL divider kickback against its dummy load
 
-.param code=32 ten=20n inoise=1u
+.param code=32 ten=20n inoise=47n
 * Both oscillators sit in one deck, so that they share every time step and
 * the integration's phase error drops out of their difference.
 .option reltol=1e-3
@@ -41,11 +41,12 @@ cpre2 pre2 0 5f
 cpre3 pre3 0 5f
 cquad quad_ok 0 5f
 
-* the same seeded start on both
-ini_a ip_a in_a dc 0 trrandom(2 200p 0 {inoise})
-inq_a qp_a qn_a dc 0 trrandom(2 200p 0 {inoise})
-ini_b ip_b in_b dc 0 trrandom(2 200p 0 {inoise})
-inq_b qp_b qn_b dc 0 trrandom(2 200p 0 {inoise})
+* the same start on both, from tones at about the tanks' thermal current noise
+.include benches/tank_tones.sp
+xnoisei_a ip_a in_a tank_tones a={inoise} r=1.41421356
+xnoiseq_a qp_a qn_a tank_tones a={inoise} r=1.73205081
+xnoisei_b ip_b in_b tank_tones a={inoise} r=1.41421356
+xnoiseq_b qp_b qn_b tank_tones a={inoise} r=1.73205081
 
 .control
 set num_threads=1

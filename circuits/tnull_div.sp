@@ -145,20 +145,23 @@ xfreezen freeze go mtail vss sg13_lv_nmos w=0.5u l=0.13u
 xsteal mhold freeze mtail vss sg13_lv_nmos w=1.5u l=0.13u
 
 * CML to CMOS
-* 1/0.13 um pair, 1.5/0.13 um mirror, 60 uA tail of 30 unit fingers; the tail current
+* The first half period after the gate opens can be 80 ps short, so the stage must pass
+* a 300 ps pulse whole at ss and 70 C; at half this current pre0 gave a 0.8 V runt there
+* that the first toggle missed.
+* 2/0.13 um pair, 3/0.13 um mirror, 120 uA tail of 60 unit fingers; the tail current
 * sets the slew of cvo, and the small mirror keeps its pole well above 2.6 GHz
-xcvp cvd sp cvs vss sg13_lv_nmos w=1u l=0.13u
-xcvn cvo sn cvs vss sg13_lv_nmos w=1u l=0.13u
-xcvmd cvd cvd vdd_div vdd_div sg13_lv_pmos w=1.5u l=0.13u
-xcvmo cvo cvd vdd_div vdd_div sg13_lv_pmos w=1.5u l=0.13u
-xcvtail cvs nbias vss vss sg13_lv_nmos w=30u l=2u ng=30
-* 1/0.13 um and 0.3/0.13 um, trip point near 0.63 V, inside the 0.3 to 1.1 V swing of cvo;
+xcvp cvd sp cvs vss sg13_lv_nmos w=2u l=0.13u
+xcvn cvo sn cvs vss sg13_lv_nmos w=2u l=0.13u
+xcvmd cvd cvd vdd_div vdd_div sg13_lv_pmos w=3u l=0.13u
+xcvmo cvo cvd vdd_div vdd_div sg13_lv_pmos w=3u l=0.13u
+xcvtail cvs nbias vss vss sg13_lv_nmos w=60u l=2u ng=60
+* 2/0.13 um and 0.6/0.13 um, trip point near 0.63 V, inside the 0.3 to 1.1 V swing of cvo;
 * a weaker NMOS would center it but slows pre0b, the first stage's clock
-xcvip pre0b cvo vdd_div vdd_div sg13_lv_pmos w=1u l=0.13u
-xcvin pre0b cvo vss vss sg13_lv_nmos w=0.3u l=0.13u
-* 1/2/0.13 um, drives pre0 and the first stage
-xcvop pre0 pre0b vdd_div vdd_div sg13_lv_pmos w=2u l=0.13u
-xcvon pre0 pre0b vss vss sg13_lv_nmos w=1u l=0.13u
+xcvip pre0b cvo vdd_div vdd_div sg13_lv_pmos w=2u l=0.13u
+xcvin pre0b cvo vss vss sg13_lv_nmos w=0.6u l=0.13u
+* 2/4/0.13 um, drives pre0 and the first stage
+xcvop pre0 pre0b vdd_div vdd_div sg13_lv_pmos w=4u l=0.13u
+xcvon pre0 pre0b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * static divide-by-8
 xdiv1 pre0 pre0b pre1 pre1b vdd_div vss tnull_div_toggle
@@ -260,11 +263,12 @@ xsw vsw en vss vss sg13_lv_nmos w=1u l=0.13u
 * Compare each slave's outputs with a pair, and pull sense low while lead is
 * low or lag is high. The mirror returns half the current of the good side, so
 * a single bad side still wins.
-* 0.3/4 um pairs, their high gate voltage brings sense down near 0.6 V
-xcmplead sense lead_n cmp vss sg13_lv_nmos w=0.3u l=4u
-xcmpleadb good lead_p cmp vss sg13_lv_nmos w=0.3u l=4u
-xcmplag sense lag_p cmp vss sg13_lv_nmos w=0.3u l=4u
-xcmplagb good lag_n cmp vss sg13_lv_nmos w=0.3u l=4u
+* 1/1 um pairs, near weak inversion, so that the 50 mV that the samplers give at 30 degrees
+* at the fast corner and 70 C still steers them; 0.3/4 um pairs needed about 100 mV there
+xcmplead sense lead_n cmp vss sg13_lv_nmos w=1u l=1u
+xcmpleadb good lead_p cmp vss sg13_lv_nmos w=1u l=1u
+xcmplag sense lag_p cmp vss sg13_lv_nmos w=1u l=1u
+xcmplagb good lag_n cmp vss sg13_lv_nmos w=1u l=1u
 * one unit finger of 1/2 um from nbias, 2 uA
 xcmptail cmp nbias vss vss sg13_lv_nmos w=1u l=2u
 * 1/0.5 um diode and 0.5/0.5 um output, half of the good current

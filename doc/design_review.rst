@@ -542,8 +542,9 @@ divider's own part of each is covered.
        logic's bench, not built yet. The divider's part: the osc bench counts
        16 falling edges of clk16 plus the change of pre[3:0] against tank I's
        own cycles, -1 over 999 cycles at typ (recorded run); the div bench counts
-       gates of exactly 200 cycles without a miss at the typical and fast
-       corners and misses 1 to 2 at the slow corner at 2.6 GHz (listed).
+       gates of exactly 200 cycles without a miss at every corner at 0 and
+       70 C, except at the slow corner at 0 C and 2.6 GHz, where it counts
+       +1 and -1 (listed).
    * - K2
      - run low in idle and after done leaves the radio with no reference.
      - serious
@@ -558,8 +559,7 @@ divider's own part of each is covered.
        capacitors, decide within 30 degrees of their clock's crossing.
      - div bench: quad_ok high with Q leading by 30, 90 and 150 degrees and
        low with it lagging by the same, at 2.2 and 2.6 GHz, every corner, 0
-       and 70 C; right everywhere but at the fast corner and 70 C, where the 30
-       and 150 degree leads read low (listed). osc bench: quad_ok high from enable and low while the
+       and 70 C; right in every case (recorded runs). osc bench: quad_ok high from enable and low while the
        tanks run in the wrong mode, then high again, at typ (recorded run). The guard's case of a stuck-low
        quad_ok belongs to the logic's bench.
    * - K4
@@ -569,10 +569,11 @@ divider's own part of each is covered.
      - Those benches run tnull_osc with its buffers and a load model of the
        divider's input (tnull_div_load); the whole divider runs in the osc
        bench, and one run compares the two.
-     - `make kickback` (kickback bench at typ, code 43) has no finished recorded
-       run yet (listed). The osc
-       bench at typ took 228,822 steps and about 38 CPU-minutes beside other
-       runs, against 176,000 steps and 800 CPU-seconds before (listed).
+     - `make kickback` (kickback bench at typ, code 43, recorded run): the
+       whole divider moves the frequency by 11.9 ppm against the load model,
+       over the budget of 2 ppm (listed). The osc bench takes 228,822 steps a
+       corner, with or without the divider, because its tank noise cuts the
+       step every 200 ps (listed).
    * - K5
      - The locked slow corner is cold, so it says nothing about the divider
        at ss and 70 C, its slowest case.
@@ -590,5 +591,5 @@ divider's own part of each is covered.
      - The supply current row read vdd alone and left out the divider.
      - moderate
      - The row sums vdd and vdd_div, and the locked corners carry vdd_div.
-     - osc bench at typ (recorded run): 3.30 mA from vdd and vdd_div, of
-       which 0.90 mA from vdd_div.
+     - osc bench at typ (recorded run): 3.37 mA from vdd and vdd_div, of
+       which 0.97 mA from vdd_div.

@@ -124,7 +124,8 @@ recorded runs with them, and a CI run prints every row.
 
 With the buffers and the divider, recorded runs of `signoff sim
 signoff/tnull_osc.toml BENCH --corner C` on the schematic buffers and divider
-gave the figures below (osc bench: the whole macro at code 32; trim and search
+(the osc bench's on the divider with the faster CML to CMOS stage and the
+quad_ok comparator of 1/1 um pairs) gave the figures below (osc bench: the whole macro at code 32; trim and search
 benches: tnull_osc with its buffers and the divider's load model).
 
 | Row | Limit | typ | slow | fast | View | Run |
@@ -133,29 +134,30 @@ benches: tnull_osc with its buffers and the divider's load model).
 | Drift from 0 to 70 C after trim | within ±200 ppm | -58.1 and -65.6 ppm | | | extracted core | trim bench |
 | Model against transistors | under 80 ppm | 8.9 ppm | | | model and extracted core | trim bench |
 | Phase after a wrong-mode start at the searched code | 85 to 95 degrees | 89.97 degrees | | | extracted core | trim bench |
-| Count of the gated divider against tank I's cycles over about 1,000 cycles, whole macro | within ±1 | -1 of 999 | +1 of 959 | -2 of 1,044 (missed) | extracted core, schematic buffers and divider | osc bench |
+| Count of the gated divider against tank I's cycles over about 1,000 cycles, whole macro | within ±1 | -1 of 999 | +1 of 959 | 0 of 1,044 | extracted core, schematic buffers and divider | osc bench |
 | clk16's period in tank periods | 16 | 16.000 | 16.000 | 16.000 | extracted core, schematic buffers and divider | osc bench |
 | quad_ok from enable, in the wrong mode and after recovering | high, low, high | right | right | right | extracted core, schematic buffers and divider | osc bench |
-| Supply current, vdd and vdd_div, gate open, code 32 | under 6 mA at typ | 3.30 mA | 3.30 mA | 3.46 mA | extracted core, schematic buffers and divider | osc bench |
-| Current from vdd_div | under 1 mA at typ | 0.90 mA | 0.82 mA | 0.98 mA | extracted core, schematic buffers and divider | osc bench |
+| Supply current, vdd and vdd_div, gate open, code 32 | under 6 mA at typ | 3.37 mA | 3.37 mA | 3.55 mA | extracted core, schematic buffers and divider | osc bench |
+| Current from vdd_div | under 1 mA at typ | 0.97 mA | 0.89 mA | 1.06 mA | extracted core, schematic buffers and divider | osc bench |
 | Frequency at code 32 | 2.352 to 2.448 GHz at typ | 2.3953 GHz | 2.2992 GHz | 2.5057 GHz | extracted core, schematic buffers and divider | osc bench |
-| Differential amplitude, tanks I and Q | 340 to 460 mV | 384.1 and 382.2 mV | 375.7 and 373.8 mV | 390.0 and 388.1 mV | extracted core, schematic buffers and divider | osc bench |
-| Start-up to 90 % of the amplitude | under 2 us | 763 ns | 798 ns | 947 ns | extracted core, schematic buffers and divider | osc bench |
-| Envelope overshoot | under 20 % | 0.12 % | 9.4 % | 0.12 % | extracted core, schematic buffers and divider | osc bench |
-| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 90.40 and 89.79 | 89.60 and 89.93 | 89.47 and 90.03 | extracted core, schematic buffers and divider | osc bench |
+| Differential amplitude, tanks I and Q | 340 to 460 mV | 384.3 and 382.1 mV | 375.3 and 373.6 mV | 390.1 and 388.1 mV | extracted core, schematic buffers and divider | osc bench |
+| Start-up to 90 % of the amplitude | under 2 us | 775 ns | 811 ns | 957 ns | extracted core, schematic buffers and divider | osc bench |
+| Envelope overshoot | under 20 % | 0.12 % | 10.1 % | 0.11 % | extracted core, schematic buffers and divider | osc bench |
+| Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 89.54 and 89.79 | 90.42 and 90.01 | 90.37 and 90.03 | extracted core, schematic buffers and divider | osc bench |
 
 The divider alone (div bench at 0 and 70 C, see the datasheet for each
 figure) counts gates of exactly 200 cycles without a miss and reads quad_ok
-right at the typical corner. At the slow corner at 2.6 GHz it miscounts by 1
-to 2 cycles a gate, and at the fast corner at 70 C quad_ok reads low with Q
-leading by 30 or 150 degrees; both are listed in signoff/pending. On every
-tank node the buffers put 5.5 to 5.8 fF and 5.8 to 6.6 uS at 2.4 GHz, equal
-within 0.028 fF, and move the frequency by 2.1 to 7.1 ppm over vdd_div of
-1.14 to 1.26 V.
+right in both orders at every corner and temperature, except at the slow
+corner, 0 C and 2.6 GHz, where its two gates count +1 and -1 (listed in
+signoff/pending). On every tank node the buffers put 5.5 to 5.8 fF and 5.8 to
+6.6 uS at 2.4 GHz, equal within 0.029 fF, and move the frequency by 2.1 to
+7.1 ppm over vdd_div of 1.14 to 1.26 V. The whole divider moves the frequency
+by 11.9 ppm against the load model that the trim, push and quad benches use
+(`make kickback`, typ, code 43), over its budget of 2 ppm (listed).
 
 The divider's CML tails, about 220 unit fingers, hang on the bias line nbias,
 so that line now charges more slowly after enable, and the start-up at the
-typical corner rose from 675 to 763 ns. A local mirror in the divider, as the
+typical corner rose from 675 to 775 ns. A local mirror in the divider, as the
 buffers have, would keep nbias light.
 
 The drawn core's own configuration, `signoff run signoff/tnull_core.toml`,
@@ -337,7 +339,7 @@ already be installed.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the whole macro from enable at the typical corner and prints its figures (`CORNER=slow` or `fast` for the others). It prints nothing while ngspice runs, which took about 50 minutes at the typical corner in a recorded run beside other simulations (228,822 time steps); before the divider it took 8.4 minutes on one core. |
+| `make sim` | Runs the whole macro from enable at the typical corner and prints its figures (`CORNER=slow` or `fast` for the others). It prints nothing while ngspice runs: 228,822 time steps, which took 17 minutes at each corner in a recorded run of the three corners side by side (about 18 minutes at the typical corner alone beside four other runs); before the divider it took 8.4 minutes on one core. |
 | `make kickback` | Runs the kickback bench at the typical corner at code 43 (`KICKBACK_CODE=N` for another) into build/kickback. |
 | `make model` | Compiles the Verilog-A model on the typical corner's table of the logic bench into build/model/tnull_osc.osdi. |
 | `make logic` | Runs the trim logic's reset test in Icarus and synthesises it in Yosys. |

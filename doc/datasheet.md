@@ -74,7 +74,7 @@ drawn core's extracted netlist with the schematic tanks, loop and bias, and
 "model" is the Verilog-A model of the oscillator on the block runs of the same
 bench and corner. These figures were measured before the tank buffers and
 the divider were added; the section "Output divider" gives the recorded runs
-with them, and the supply current row now sums vdd and vdd_div (3.30 mA at
+with them, and the supply current row now sums vdd and vdd_div (3.37 mA at
 typ with the divider running).
 
 | Row | Limit | typ | slow | fast | View | Run |
@@ -165,19 +165,20 @@ Two master-slave CML samplers give quad_ok, high while Q leads I.
 The figures below come from recorded runs of `signoff sim
 signoff/tnull_osc.toml div` at each corner (schematic buffers and divider,
 driven from sources behind 377 ohm at 0.2 V differential peak, the limit of
-the divider's sensitivity). Each temperature is one run.
+the divider's sensitivity), on the divider with the faster CML to CMOS stage
+and the quad_ok comparator of 1/1 um pairs. Each temperature is one run.
 
 | Row | Limit | typ 0 / 70 C | slow 0 / 70 C | fast 0 / 70 C |
 |---|---|---|---|---|
-| Count error over gates of exactly 200 cycles, 2.2 and 2.6 GHz, both orders | 0 | 0 / 0 | 0 and ±1 at 2.6 GHz / 0 and -2 at 2.6 GHz (missed) | 0 / 0 |
-| quad_ok with Q leading by 30, 90, 150 degrees | high | high / high | high / high | high / low at 30 and 150 (missed) |
+| Count error over gates of exactly 200 cycles, 2.2 and 2.6 GHz, both orders | 0 | 0 / 0 | 0, and +1 and -1 at 2.6 GHz (missed) / 0 | 0 / 0 |
+| quad_ok with Q leading by 30, 90, 150 degrees | high | high / high | high / high | high / high |
 | quad_ok with Q lagging by 30, 90, 150 degrees | low | low / low | low / low | low / low |
 | Bits of pre[3:0] that move over 10 us with run low | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | Capacitance on each tank node at 2.4 GHz | under 15 fF | 5.67 to 5.69 fF / 5.64 to 5.65 | 5.75 to 5.78 / 5.71 to 5.73 | 5.56 to 5.58 / 5.53 to 5.54 |
 | Conductance on each tank node at 2.4 GHz | under 13 uS | 5.84 to 6.24 uS / 6.02 to 6.39 | 6.02 to 6.44 / 6.06 to 6.45 | 5.96 to 6.29 / 6.27 to 6.59 |
 | Spread of that capacitance over the four nodes | under 0.2 fF | 0.015 / 0.013 fF | 0.028 / 0.028 fF | 0.015 / 0.012 fF |
-| Frequency change from the buffers over vdd_div of 1.14 to 1.26 V | under 20 ppm | 5.5 / 5.2 ppm | 2.2 / 2.1 ppm | 7.0 / 7.1 ppm |
-| Current from vdd_div, gate open, 2.2 and 2.6 GHz | | 0.87 to 0.92 mA | 0.81 to 0.84 mA | 0.93 to 0.98 mA |
+| Frequency change from the buffers over vdd_div of 1.14 to 1.26 V | under 20 ppm | 5.4 / 5.2 ppm | 2.2 / 2.1 ppm | 7.0 / 7.1 ppm |
+| Current from vdd_div, gate open, 2.2 and 2.6 GHz | | 0.95 to 0.99 mA | 0.87 to 0.92 mA | 1.01 to 1.06 mA |
 
 The admittance is small-signal, at the operating point, and the frequency
 change takes 1.78 pF for each tank node.
@@ -189,17 +190,18 @@ start-up gives:
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| Count of the gate against tank I's own cycles | within ±1 | -1 of 999 | +1 of 959 | -2 of 1,044 (missed) |
+| Count of the gate against tank I's own cycles | within ±1 | -1 of 999 | +1 of 959 | 0 of 1,044 |
 | clk16's period in tank periods | 16 | 16.000 | 16.000 | 16.000 |
 | quad_ok from enable, in the wrong mode and after recovering | high, low, high | right | right | right |
-| Supply current, vdd and vdd_div, gate open | under 6 mA at typ | 3.30 mA | 3.30 mA | 3.46 mA |
-| Current from vdd_div, gate open | under 1 mA at typ | 0.90 mA | 0.82 mA | 0.98 mA |
-| Start-up to 90 % of the amplitude | under 2 us | 763 ns | 798 ns | 947 ns |
+| Supply current, vdd and vdd_div, gate open | under 6 mA at typ | 3.37 mA | 3.37 mA | 3.55 mA |
+| Current from vdd_div, gate open | under 1 mA at typ | 0.97 mA | 0.89 mA | 1.06 mA |
+| Start-up to 90 % of the amplitude | under 2 us | 775 ns | 811 ns | 957 ns |
 
 The trim, push and quad benches run tnull_osc with a load model of the
 divider's input on the buffers (tnull_div_load). `make kickback` compares the
-frequency with that model and with the whole divider in one deck; it has no
-finished recorded run yet, and the item is listed as open.
+frequency with that model and with the whole divider in one deck. Its
+recorded run at typ and code 43 gives 11.9 ppm between them in both of its
+windows, against a budget of 2 ppm, and the item is listed as open.
 
 ## Trim procedure
 
@@ -319,12 +321,11 @@ signoff/pending:
 | Item | What is open |
 |---|---|
 | output_divider | The logic around the divider (count, reference output, mode guard) is not built, and the buffers and the divider are not drawn. |
-| divider_count | The divider alone miscounts by 1 to 2 cycles a gate at the slow corner at 2.6 GHz with the tanks at half amplitude. |
-| divider_quad_lead | At the fast corner and 70 C quad_ok reads low with Q leading by 30 or 150 degrees, so the samplers' band is wider than 30 degrees there. |
+| divider_count | The divider alone miscounts by one cycle a gate at the slow corner, 0 C and 2.6 GHz with the tanks at half amplitude. |
 | crossed_divider | The crossed corners have not been run with the divider. |
-| macro_count | In the whole macro at the fast corner the gate counts 2 fewer than tank I's cycles. |
-| macro_bench_cost | The osc bench with the divider costs more than 1.5 times the bench before it. |
-| divider_kickback | The kickback run has not finished a recorded run. |
+| macro_bench_cost | The osc bench takes 228,822 steps a corner, because its tank noise cuts the step every 200 ps, and CI takes longer than 45 minutes. |
+| osc_startup_step | The envelope overshoot is not resolved at the osc bench's 20 ps step (51, 14 and 8.5 % at 20, 10 and 5 ps at the slow corner with tones as the noise). |
+| divider_kickback | The whole divider moves the frequency by 11.9 ppm against its load model, over the budget of 2 ppm. |
 | core_stage_compression | One core stage compresses with kappa 0.408, 0.378 and 0.432 at the typical, slow and fast corners, against the design's aim of 0.3. |
 | crossed_wrong_mode | A start from the wrong mode stays in it at ff, 1.26 V and 0 C (at code 32 and at the searched code 52) and at tt with resistors and MIMs at their best case (at code 32). A start from enable reaches the wanted mode at every crossed corner. |
 | crossed_overshoot | The envelope overshoots by 32.7 % at ss, 1.14 V and 70 C and by 23.2 % at tt with resistors and MIMs at their worst case, against 20 %. |
