@@ -1,6 +1,6 @@
 * TNULL divider kickback against its dummy load
 
-.param code=32 ten=20n inoise=47n
+.param code=32 ten=20n
 * Both oscillators sit in one deck, so that they share every time step and
 * the integration's phase error drops out of their difference.
 .option reltol=1e-3
@@ -43,10 +43,10 @@ cquad quad_ok 0 5f
 
 * the same start on both, from tones at about the tanks' thermal current noise
 .include benches/tank_tones.sp
-xnoisei_a ip_a in_a tank_tones a={inoise} r=1.41421356
-xnoiseq_a qp_a qn_a tank_tones a={inoise} r=1.73205081
-xnoisei_b ip_b in_b tank_tones a={inoise} r=1.41421356
-xnoiseq_b qp_b qn_b tank_tones a={inoise} r=1.73205081
+xnoisei_a ip_a in_a tank_tones r=1.41421356
+xnoiseq_a qp_a qn_a tank_tones r=1.73205081
+xnoisei_b ip_b in_b tank_tones r=1.41421356
+xnoiseq_b qp_b qn_b tank_tones r=1.73205081
 
 .control
 set num_threads=1
