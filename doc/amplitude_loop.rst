@@ -27,6 +27,7 @@ fast, 70 C    0.62   87 MHz         2.01 pF    17.3 ns     1.98 uA/V    0.54 MHz
 The crossover sits well below the envelope pole at every corner, so the loop
 behaves as an integrator with about 85 degrees of phase margin. The plan aimed
 for a crossover of 1 to 5 MHz. The loop stays near 0.5 to 0.8 MHz, because the
-OTA's slew must stay near 0.3 V/us for the start-up overshoot, and start-up
-still ends within 1 us at every corner. The osc bench's envelope overshoot after
-enable is the loop's time-domain check (see the README).
+OTA's slew must stay near 0.3 V/us for the start-up overshoot. Start-up ends
+within 1 us at the locked corners at code 32 and takes longest at ss, 1.14 V
+and 70 C (see the datasheet). The osc bench's envelope overshoot after enable
+is the loop's time-domain check (see the README).

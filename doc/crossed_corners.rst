@@ -100,8 +100,9 @@ The loop balances within the amplitude rows at every crossing and keeps 80
 degrees of phase margin or more, and the three crossings above recover from the
 wrong mode at code 32. Two figures miss the specification's limits at the
 crossings where the core is most linear: the envelope overshoots by 32.7 % at
-ss, 1.14 V, 70 C and by 23.2 % at tt with res/cap wcs, against 20 %, where the
-locked slow corner gave 10.3 %. Both are listed in signoff/pending.
+ss, 1.14 V, 70 C and by 23.2 % at tt with res/cap wcs, against 20 %. Both are
+listed in signoff/pending, as is the locked slow corner's overshoot, which
+runs of the whole macro with finer steps show above 20 % as well.
 
 The trim bench searches a part at room temperature and starts it from the
 wrong mode at its searched code and the crossing's temperature:

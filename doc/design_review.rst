@@ -172,6 +172,12 @@ Cases of the second review
        still moves.
      - osc bench at every corner: settle_pct 0.03, 0.04 and 0.38 %,
        start-up 774, 752 and 992 ns.
+   * - S3
+     - The osc bench's 20 ps step hides the slow corner's start-up overshoot,
+       which exceeds 20 % at finer steps.
+     - serious
+     - The documents give that overshoot as missed.
+     - Not covered; listed as osc_startup_step in signoff/pending.
 
 Findings on the first circuit
 -----------------------------

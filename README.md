@@ -106,14 +106,14 @@ recorded runs with them, and a CI run prints every row.
 |---|---|---|---|---|---|
 | Drift from 0 to 70 C after trim | within ±200 ppm | -136.4 ppm at 70 C, code 52 (typ -57.9 and -73.8 at code 43, slow -17.1 and -71.3 at code 25, fast -123.8 at 0 C) | fast | extracted core | trim bench |
 | Supply pushing, 1.14 to 1.26 V | under 400 ppm | 328.6 ppm (code 43) | typ | extracted core | push bench |
-| Start-up to 90 % of the amplitude | under 2 us | 865 ns at fast (typ 675, slow 712) | | extracted core | osc bench |
+| Start-up to 90 % of the amplitude | under 2 us | 865 ns at fast (typ 675, slow 712), all at code 32; the slowest allowed corner, ss, 1.14 V, 70 C, gave 1,483 ns in the crossed run (code 32, second drawing, no buffers or divider) | | extracted core | osc bench |
 | Quadrature error, sigma over mismatch | under 1.5 degrees | 0.709 degree over 20 samples, mean -0.11 degree, errors -1.56 to +1.55 degrees, codes 42 to 47 | typ | extracted core | quad bench |
 | Differential amplitude, tank I | 340 to 460 mV | 375.8 mV at slow, 390.2 mV at fast (typ 384.3) | | extracted core | osc bench |
 | Differential amplitude, tank Q | 340 to 460 mV | 374.3 mV at slow, 388.3 mV at fast (typ 382.6) | | extracted core | osc bench |
 | Supply current at code 32 | under 6 mA | 2.39 mA | typ | extracted core | osc bench |
 | Frequency at code 32 | 2.352 to 2.448 GHz | 2.3927 GHz | typ | extracted core | osc bench |
 | Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 89.37 degrees at fast, 90.01 at slow (typ 89.77 and 89.82) | | extracted core | osc bench |
-| Envelope overshoot after enable | under 20 % | 10.2 % at slow (typ 0.04, fast 0.09) | | extracted core | osc bench |
+| Envelope overshoot after enable | under 20 % | missed at slow; typ 0.04 and fast 0.09 % from the osc bench, which does not resolve the start-up | | extracted core | osc bench (typ, fast) |
 | Model against transistors | under 80 ppm | 6.2 ppm at slow (typ 4.9, fast 5.8) | | Verilog-A model and extracted core | trim bench |
 | Drift on the model (stretch) | within ±120 ppm | -138.6 ppm at fast (not met; typ -71.2, slow -65.1) | | Verilog-A model | trim bench |
 | Logic bench | no failed case | 0 failed: reset test, and the search on the typical, slow and fast tables returned codes 43, 25 and 52, each the code of smallest slope | | trim logic and Verilog-A model | logic bench |
@@ -141,9 +141,16 @@ benches: tnull_osc with its buffers and the divider's load model).
 | Current from vdd_div | under 1 mA at typ | 0.97 mA | 0.89 mA | 1.06 mA | extracted core, schematic buffers and divider | osc bench |
 | Frequency at code 32 | 2.352 to 2.448 GHz at typ | 2.3953 GHz | 2.2992 GHz | 2.5057 GHz | extracted core, schematic buffers and divider | osc bench |
 | Differential amplitude, tanks I and Q | 340 to 460 mV | 384.3 and 382.1 mV | 375.3 and 373.6 mV | 390.1 and 388.1 mV | extracted core, schematic buffers and divider | osc bench |
-| Start-up to 90 % of the amplitude | under 2 us | 775 ns | 811 ns | 957 ns | extracted core, schematic buffers and divider | osc bench |
-| Envelope overshoot | under 20 % | 0.12 % | 10.1 % | 0.11 % | extracted core, schematic buffers and divider | osc bench |
+| Start-up to 90 % of the amplitude, code 32 | under 2 us | 775 ns | 811 ns | 957 ns | extracted core, schematic buffers and divider | osc bench |
+| Envelope overshoot | under 20 % | 0.12 %, start-up not resolved | missed | 0.11 %, start-up not resolved | extracted core, schematic buffers and divider | osc bench (typ, fast) |
 | Phase of Q against I, from enable and from the wrong mode | 85 to 95 degrees (project: 89 to 91) | 89.54 and 89.79 | 90.42 and 90.01 | 90.37 and 90.03 | extracted core, schematic buffers and divider | osc bench |
+
+The envelope overshoot misses 20 % at the slow corner in runs of the whole
+macro from enable with finer steps, and the osc bench does not resolve it at
+its 20 ps step (listed as osc_startup_step). The start-up rows
+are at code 32 and the locked corners. At ss, 1.14 V and 70 C, the slowest
+allowed corner, the start-up at the slow corner's searched code with the
+divider running comes close to the limit of 2 us.
 
 The divider alone (div bench at 0 and 70 C, see the datasheet for each
 figure) counts gates of exactly 200 cycles without a miss and reads quad_ok

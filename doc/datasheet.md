@@ -91,12 +91,26 @@ typ with the divider running).
 | Frequency at code 32 | 2.352 to 2.448 GHz | 2.3927 GHz | 2.2969 GHz | 2.5027 GHz | extracted core | osc bench |
 | Phase of Q against I, from enable | 85 to 95 degrees | 89.77 degrees | 89.82 degrees | 89.37 degrees | extracted core | osc bench |
 | Phase of Q against I, from the wrong mode | 85 to 95 degrees | 89.82 degrees | 90.01 degrees | 89.55 degrees | extracted core | osc bench |
-| Envelope overshoot after enable | under 20 % | 0.04 % | 10.2 % | 0.09 % | extracted core | osc bench |
+| Envelope overshoot after enable | under 20 % | 0.04 %, start-up not resolved | missed | 0.09 %, start-up not resolved | extracted core | osc bench (typ, fast) |
 | Model against transistors, change from 27 C | under 80 ppm | 4.9 ppm | 6.2 ppm | 5.8 ppm | model and extracted core | trim bench |
 | Trim logic bench | no failed case | 0 failed | | | trim logic and model | logic bench |
 | Setup slack of the trim logic, 5 % derate | 0 ns or more | | 28.54 ns | 32.22 ns | routed logic | flow bench |
 | Hold slack of the trim logic, 5 % derate | 0 ns or more | | 0.379 ns | 0.130 ns | routed logic | flow bench |
 | Routing and antenna violations of the trim logic | none | 0 | | | routed logic | flow bench |
+
+The envelope overshoot is missed at the slow corner. Runs of the whole macro
+from enable with steps finer than the osc bench's 20 ps overshoot by more than
+20 % there, at 0 and 70 C, because vtail passes its regulated value before the envelope has
+grown from the noise. The typical and fast figures come from the osc bench,
+which does not resolve the start-up at its 20 ps step (listed as
+osc_startup_step).
+
+The slowest start-up of the allowed corners is at ss, 1.14 V and 70 C with
+resistors and MIMs at their worst case, where the crossed run of the osc bench
+at code 32, on the second drawing without the buffers and the divider, gave
+1,483 ns (see "Crossed corners" in doc/). At the slow corner's searched code
+and with the divider running, the start-up there comes close to the limit of
+2 us.
 
 The frequency, supply current, pushing and quadrature rows are judged at the
 typical corner only, as the specification states them. The slow and fast
@@ -145,7 +159,8 @@ sweep in steps of 5 K (trim bench).
 ![Start-up envelope](startup.png)
 
 The envelope is the peak of each tank's differential voltage in 20 ns windows
-after enable at code 32 (osc bench).
+after enable at code 32 (osc bench, whose 20 ps step does not resolve the
+overshoot).
 
 ![Quadrature error over the mismatch samples](quadrature.png)
 
@@ -197,6 +212,10 @@ start-up gives:
 | Current from vdd_div, gate open | under 1 mA at typ | 0.97 mA | 0.89 mA | 1.06 mA |
 | Start-up to 90 % of the amplitude | under 2 us | 775 ns | 811 ns | 957 ns |
 
+These start-up figures are at code 32 and the locked corners. At ss, 1.14 V
+and 70 C, the slowest allowed corner, the start-up at the slow corner's
+searched code with the divider running comes close to the limit of 2 us.
+
 The trim, push and quad benches run tnull_osc with a load model of the
 divider's input on the buffers (tnull_div_load). `make kickback` compares the
 frequency with that model and with the whole divider in one deck. Its
@@ -207,7 +226,9 @@ windows, against a budget of 2 ppm, and the item is listed as open.
 
 Trim a part once, at room temperature, with the trim logic:
 
-1. Hold en high and let the amplitude settle (2 us is enough at every corner).
+1. Hold en high and let the amplitude settle (2 us is enough at the locked
+   corners, and more must be allowed at ss, 1.14 V and 70 C, where the
+   start-up alone comes close to 2 us).
 2. Pulse rst_n low, then assert start for one clock period.
 3. Wait for done (5.2 ms at the 20 MHz clock), then store code[5:0] in the
    part's trim memory and drive b5..b0 from it.
@@ -313,7 +334,8 @@ The routed trim logic from the flow's final GDS (`make flow` and `make plots`).
 
 ## Open items
 
-Every binding row above is met. Two stretch rows, which gate nothing, are
+Every binding row above is met except the envelope overshoot at the slow
+corner. Two stretch rows, which gate nothing, are
 missed: the model's drift at the fast corner (-138.6 ppm against ±120 ppm) and
 the coupling step (0.65 LSB against 0.5 LSB). These items stay open in
 signoff/pending:
@@ -324,7 +346,7 @@ signoff/pending:
 | divider_count | The divider alone miscounts by one cycle a gate at the slow corner, 0 C and 2.6 GHz with the tanks at half amplitude. |
 | crossed_divider | The crossed corners have not been run with the divider. |
 | macro_bench_cost | The osc bench takes 228,822 steps a corner, because its tank noise cuts the step every 200 ps, and CI takes longer than 45 minutes. |
-| osc_startup_step | The envelope overshoot is not resolved at the osc bench's 20 ps step (51, 14 and 8.5 % at 20, 10 and 5 ps at the slow corner with tones as the noise). |
+| osc_startup_step | The envelope overshoot at the slow corner misses 20 % in runs of the whole macro from enable with steps finer than the osc bench's. The osc bench does not resolve it at its 20 ps step (51, 14 and 8.5 % at 20, 10 and 5 ps at the slow corner with tones as the noise). |
 | divider_kickback | The whole divider moves the frequency by 11.9 ppm against its load model, over the budget of 2 ppm. |
 | core_stage_compression | One core stage compresses with kappa 0.408, 0.378 and 0.432 at the typical, slow and fast corners, against the design's aim of 0.3. |
 | crossed_wrong_mode | A start from the wrong mode stays in it at ff, 1.26 V and 0 C (at code 32 and at the searched code 52) and at tt with resistors and MIMs at their best case (at code 32). A start from enable reaches the wanted mode at every crossed corner. |
