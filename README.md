@@ -106,7 +106,7 @@ recorded runs with them, and a CI run prints every row.
 |---|---|---|---|---|---|
 | Drift from 0 to 70 C after trim | within ±200 ppm | -136.4 ppm at 70 C, code 52 (typ -57.9 and -73.8 at code 43, slow -17.1 and -71.3 at code 25, fast -123.8 at 0 C) | fast | extracted core | trim bench |
 | Supply pushing, 1.14 to 1.26 V | under 400 ppm | 328.6 ppm (code 43) | typ | extracted core | push bench |
-| Start-up to 90 % of the amplitude | under 2 us | 865 ns at fast (typ 675, slow 712), all at code 32; the slowest allowed corner, ss, 1.14 V, 70 C, gave 1,483 ns in the crossed run (code 32, second drawing, no buffers or divider) | | extracted core | osc bench |
+| Start-up to 90 % of the amplitude | under 2 us | 865 ns at fast (typ 675, slow 712), all at code 32; the slowest allowed corner, ss, 1.14 V, 70 C, gave 1,483 ns (code 32, second drawing, no buffers or divider) | | extracted core | osc bench; ss, 1.14 V, 70 C from `make crossed` |
 | Quadrature error, sigma over mismatch | under 1.5 degrees | 0.709 degree over 20 samples, mean -0.11 degree, errors -1.56 to +1.55 degrees, codes 42 to 47 | typ | extracted core | quad bench |
 | Differential amplitude, tank I | 340 to 460 mV | 375.8 mV at slow, 390.2 mV at fast (typ 384.3) | | extracted core | osc bench |
 | Differential amplitude, tank Q | 340 to 460 mV | 374.3 mV at slow, 388.3 mV at fast (typ 382.6) | | extracted core | osc bench |
@@ -147,10 +147,10 @@ benches: tnull_osc with its buffers and the divider's load model).
 
 The envelope overshoot misses 20 % at the slow corner in runs of the whole
 macro from enable with finer steps, and the osc bench does not resolve it at
-its 20 ps step (listed as osc_startup_step). The start-up rows
-are at code 32 and the locked corners. At ss, 1.14 V and 70 C, the slowest
-allowed corner, the start-up at the slow corner's searched code with the
-divider running comes close to the limit of 2 us.
+its 20 ps step (listed as osc_startup_step). The start-up rows are at code 32
+and the locked corners. At ss, 1.14 V and 70 C, the slowest allowed corner,
+the start-up at the slow corner's searched code with the divider running comes
+close to the limit of 2 us.
 
 The divider alone (div bench at 0 and 70 C, see the datasheet for each
 figure) counts gates of exactly 200 cycles without a miss and reads quad_ok

@@ -100,9 +100,9 @@ typ with the divider running).
 
 The envelope overshoot is missed at the slow corner. Runs of the whole macro
 from enable with steps finer than the osc bench's 20 ps overshoot by more than
-20 % there, at 0 and 70 C, because vtail passes its regulated value before the envelope has
-grown from the noise. The typical and fast figures come from the osc bench,
-which does not resolve the start-up at its 20 ps step (listed as
+20 % there, at 0 and 70 C, because vtail passes its regulated value before the
+envelope has grown from the noise. The typical and fast figures come from the
+osc bench, which does not resolve the start-up at its 20 ps step (listed as
 osc_startup_step).
 
 The slowest start-up of the allowed corners is at ss, 1.14 V and 70 C with
@@ -212,9 +212,8 @@ start-up gives:
 | Current from vdd_div, gate open | under 1 mA at typ | 0.97 mA | 0.89 mA | 1.06 mA |
 | Start-up to 90 % of the amplitude | under 2 us | 775 ns | 811 ns | 957 ns |
 
-These start-up figures are at code 32 and the locked corners. At ss, 1.14 V
-and 70 C, the slowest allowed corner, the start-up at the slow corner's
-searched code with the divider running comes close to the limit of 2 us.
+These start-up figures are at code 32 and the locked corners. The slowest
+allowed corner, ss, 1.14 V and 70 C, is given under "Performance".
 
 The trim, push and quad benches run tnull_osc with a load model of the
 divider's input on the buffers (tnull_div_load). `make kickback` compares the
@@ -227,8 +226,8 @@ windows, against a budget of 2 ppm, and the item is listed as open.
 Trim a part once, at room temperature, with the trim logic:
 
 1. Hold en high and let the amplitude settle (2 us is enough at the locked
-   corners, and more must be allowed at ss, 1.14 V and 70 C, where the
-   start-up alone comes close to 2 us).
+   corners, and more must be allowed at ss, 1.14 V and 70 C, see
+   "Performance").
 2. Pulse rst_n low, then assert start for one clock period.
 3. Wait for done (5.2 ms at the 20 MHz clock), then store code[5:0] in the
    part's trim memory and drive b5..b0 from it.
